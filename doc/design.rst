@@ -1,0 +1,100 @@
+PLETA design
+============
+
+PLETA is a fully differential charge-redistribution SAR converter. Each side
+samples its input on the bottom plates of a binary-weighted array of 1024
+cap_cmim units while the top plates are held at VCM. The top switches open
+first and set the sampling instant, the bottom plates are then driven from VREF
+or VSS by the trial code, and the comparator reads the two top plates once a
+bit. This note describes the blocks as built and where they depart from the
+plan.
+
+Conversion
+----------
+
+A conversion takes twelve cycles of the 1.2 MHz clock. Cycle 11 and the first
+half of cycle 0 track the input (1.25 us). The top plates open at the falling
+edge in cycle 0, the bottom-plate gates at the next rising edge, and in cycles
+1 to 10 the logic sets one trial bit at the rising edge and the comparator
+decides in the second half of the cycle. The logic registers the last bit at the
+start of cycle 11, loads DOUT and raises DONE for one cycle.
+
+With the P array driven by the code and the N array by its complement, the top
+plates differ by ``-VD + (code - 511.5) LSB``. A high Q clears the trial bit. An
+ideal converter therefore reads 511 at 0 V and has its code edges half a LSB
+from the specification's transfer, which is why dc_levels removes the offset
+measured at mid-code. For example, +0.3 V converts to 665.
+
+Comparator
+----------
+
+The comparator is a double-tail comparator with a source-driven latch, after
+"Design of power-efficient two-stage dynamic comparators for biomedical signal
+acquisition in 90nm technology" (sections 3 and 3.1). The preamp outputs FN and
+FP drive the sources of the latch NMOS, and cross-coupled PMOS loads on FN and
+FP raise the preamp gain.
+
+The plan sized the tail from a pair in weak inversion at 0.54 V at ss_cold. In
+sg13_lv the threshold there is about 0.35 V, so the pair would draw some 90 uA
+and never limit the current. A narrow, long tail (0.15/1) in triode sets the
+current instead, 10 to 12 uA at every corner, so T_OD = 2 V_TN C_L / I_T of
+section 3.2 is set by the tail. The measured T_OD (to LN 0.1 V below VDDA at
+1 mV) is 2.2 ns at ss_cold and 0 C, and T_LATCH is 6.5 ns.
+
+Once a latch output has fallen far enough, a decided latch stops the internal
+clock until CLKC falls, so the comparator evaluates exactly once a CLKC pulse
+and then rests. The detectors are PMOS with their source on one latch output
+and their gate on the other, so they conduct only when the outputs have split,
+never on a common-mode dip. The latch outputs drive identical inverters into a
+NOR SR latch, so their load does not depend on the stored state.
+
+DAC, sampler and switches
+-------------------------
+
+Each array has 2^i units for bit i and one dummy unit, with a transmission gate
+per bit from the sampling bus VS to its bottom plates. The bit drivers are
+plain inverters between two rails that are switched to VREF and VSS by one
+enable pair per array while SMPB is low. While sampling, the rails float and
+every bottom plate sits at VS, so the inverters joining plates through the
+floating rails do no harm. The data inputs of the array are active low, so the
+P array takes DN and the N array DP, with no inverter in the bit cell.
+
+The top switches are short, wide transmission gates sized at ss_cold, with the
+NMOS as two stacked devices to halve its leakage at ff_hot. VCM comes from an
+rhigh divider of 4.4 MOhm with about 15 pF of cap_cmim decoupling.
+
+The test multiplexer connects the comparator to the top plates through small
+transmission gates, or to the pins through a T-switch whose middle node is held
+at VCM while it is off. The device next to the comparator is a long PMOS,
+because it touches a floating top plate in normal operation. A 200 fF
+cap_cmim on each comparator input absorbs the comparator's kickback in test
+mode, so that the trip point at the pins equals the comparator's own offset.
+
+Logic
+-----
+
+The conversion control is synchronous SystemVerilog (rtl/pleta_sar_logic.sv).
+In the converter decks it runs inside ngspice through d_cosim on Icarus. Its
+outputs pass through kit inverters on VDDD, two for each control so that both
+polarities have real edges. DOUT, DONE and CMP drive the pins straight from the
+bridges, because they drive no analog block. The wrapper carries SMPB and SMPT
+inverted, so that ngspice's operating point, solved with every bridge output
+low, is the reset state with the top plates at VCM.
+
+Test mode
+---------
+
+TEST is synchronised, and TESTEN changes only at the start of cycle 11. While
+TESTEN is high the logic holds the DAC at mid-code, keeps the top and bottom
+switches open, clocks the comparator every cycle and drives CMP from Q. The
+pins should sit around VDDA/2 in test mode, the comparator's common mode in
+conversion.
+
+Start-up
+--------
+
+The VCM divider (1.1 MOhm seen from VCM, about 15 pF) has a time constant of
+about 16 us by hand calculation. After power-up VCM needs about 80 us to come
+within a small fraction of a LSB of mid-supply, and conversions in that time
+should not be used. No bench simulates the power-up itself: every converter
+bench starts from the operating point, with VCM at mid-supply.

@@ -1,0 +1,163 @@
+Design failures
+===============
+
+Each entry is a failure met while building PLETA, with its cause and the fix.
+
+Whole converter
+---------------
+
+Operating point of the whole converter
+   The first transient of the joined converter stopped at the operating point
+   with NaN on every comparator and top-plate node. ngspice solves the
+   operating point with every XSPICE bridge output low, so the sampling
+   switches were open, the DAC plates floated and the matrix was singular.
+   The d_cosim wrapper now carries SMPB and SMPT inverted, so that all low is
+   the reset state (sampling, top plates at VCM), and the operating point
+   converges with no shunt resistors.
+
+First conversion after start-up off by 3 LSB
+   Before that fix, an ``rshunt`` option made the operating point converge, but
+   with the switches open VCM started at 0.48 V rather than 0.6 V and crept
+   back with the divider's time constant of about 16 us. The comparator's
+   offset moved with its common mode, so the first conversion of 0 V read 514
+   where later ones read 511, and every other level showed -3 LSB. The shunts
+   also leaked 1.6 LSB from a held top plate, because every unit capacitor adds
+   a node to the top plate. With the operating point in the reset state VCM
+   starts at mid-supply, and the first conversion reads 511.
+
+Loose tolerance in the converter decks
+   A relative tolerance of 1e-3 halved the run time of a converter deck and
+   gave the same codes at tt, but at ss_cold the transient stopped with a
+   timestep too small on the comparator's FN node at 73 us, and the test-mode
+   reference deck moved by 1 to 4 mV with the source impedance. Every deck runs
+   at reltol=1e-4, as the kit's models need. A 20 ns limit on the time step in
+   quiet stretches, in place of 5 ns, gives the same codes in less time.
+
+Logic in ngspice
+----------------
+
+The d_cosim vector limit
+   d_cosim's Icarus shim carries at most 32 bits on a port. With 33 bits
+   ngspice hung and with 35 every output stayed low. DN is left out of the
+   co-simulated vector and made by a kit inverter from DP, so the output vector
+   is 26 bits.
+
+A missing .vvp only warns
+   When the .vvp can't be opened, ngspice warns about mismatched input counts
+   and runs on with every output low. The logic smoke bench checks levels in
+   every cycle, and every converter measurement fails when it finds no DONE
+   pulse or the wrong number of conversions.
+
+Reset at time zero in Icarus
+   An RST_N that starts low through its declaration gives the flops no edge,
+   so every output stayed X. The testbench starts RST_N at X and drives it low
+   at 0.2 ns.
+
+Sampling path
+-------------
+
+Bench schedule overlap
+   The short-track measurement of the sampling bench was taken after the next
+   tracking phase had begun and read 61 LSB at ss_cold. The schedule now ends
+   every measurement before the next track.
+
+Gate tunnelling of a MOS load
+   A grounded-gate MOS as the comparator's input load on the sampling bench
+   drew 4 to 5 nA of gate tunnelling current at ff_hot, 9 LSB of droop, and its
+   voltage-dependent capacitance bent the DAC transfer by 0.47 LSB. The bench
+   loads CMPP and CMPN with 20 fF of wire capacitance, and tunnelling is
+   counted separately.
+
+Top-switch leakage at the fast corner
+   With the top plate near 0.04 V the off NMOS of the top switch has almost no
+   reverse bias and leaks 0.6 to 0.9 nA per um at ff, 105 C and 1.08 V. A
+   longer device leaks more on this kit. Two stacked 4u/0.13u NMOS leak about
+   half as much at the same on-resistance at ss_cold. The held-code droop is
+   still over its budget there (signoff/pending).
+
+VCM step at the sampling instant
+   The stacked top switch raised the VCM step at the sampling instant to
+   0.27 LSB. A 4u NMOS dummy on VCM, driven by SMPT_N, brought it to 0.01 to
+   0.04 LSB.
+
+Break before make in the test multiplexer
+   Delay inverters with L=1u gave only 0.3 ns between one path opening and the
+   other closing.
+
+Comparator
+----------
+
+The input pair is not in weak inversion
+   The plan sized the tail from a pair in weak inversion at VGS 0.54 V at
+   ss_cold. In sg13_lv V_TN is about 0.35 V there, so the 6.8/0.5 pair carries
+   about 90 uA, FN and FP collapsed in 0.5 ns and both cross-coupled loads
+   conducted until the self-reset, 194 fJ a decision at tt. A narrow long tail
+   (0.15/1) in triode now sets I_T to 10 to 12 uA at every corner. The decision
+   at 1 mV still takes 8.7 ns at ss_cold.
+
+Wrong polarity at +1 mV with a weak tail
+   In a source-driven latch the falling LN dumps its charge into FN and lifts
+   the winning side. With strong 0.5/0.5 cross-coupled loads and a few uA of
+   tail the preamp then regenerated the wrong way. Weaker loads (0.3/1) and a
+   larger tail current fixed it, with no wrong decision at +-1 mV and +-0.2 mV
+   at any corner run.
+
+Decided detectors that never fired
+   Once the tail limits the current, the winning latch output only falls to the
+   tail node, about 0.25 V at ss_cold and 0.5 V at ff_hot, so detectors
+   tripping near 0.3 V never fired. Each detector is now a PMOS with its source
+   on one latch output and its gate on the other. It conducts only when the
+   outputs have split by more than V_TP, so a common-mode dip cannot set it.
+   The NMOS keeper of the decided latch had to shrink to 0.15/4, because at
+   0.15/1 it held DEC at 0.17 V.
+
+Memory of the last decision through the NAND SR latch
+   With LN and LP on the grounded-source NMOS of a NAND SR latch, the trip point
+   still moved by 0.24 mV with the last decision, because the NAND PMOS gated
+   by LN has its drain on Q. LN and LP now drive identical inverters, low at the
+   start of every decision, and a NOR SR latch follows. The memory is 0.007 mV.
+
+Comparisons in ngspice control scripts
+   In a .control block ``let x = a > b`` redirects output to a file named b,
+   and the bisection converged to the search limit. The benches compare with
+   ``gt``. Every ``meas`` in the comparator benches ends in ``> /dev/null``,
+   because its printed value would be read as a figure.
+
+DAC and test multiplexer
+------------------------
+
+No break before make with plain gates on TESTEN and TESTEN_N
+   With transmission gates on TESTEN and TESTEN_N, the pin path turned on as
+   TESTEN rose while the top-plate path waited for TESTEN_N, so both conducted
+   for an inverter delay. Each pin path is now an NMOS on TESTEN in series with
+   a PMOS on TESTEN_N, which conducts only once both selects have switched.
+
+Pin-path leakage next to the comparator input
+   An NMOS next to the comparator input leaked 0.27 nA at ff_hot and 1.08 V
+   into a top plate at 0.04 V, and a longer one leaked more. A long PMOS there
+   leaks 0.05 to 0.08 nA.
+
+Kickback through the test path
+   In test mode the trip point at the pins differed from the comparator's own
+   offset by 1.3 to 5.1 mV at tt. When CLKC rises both comparator inputs dip,
+   and behind the pin path (a long PMOS, about 800 kOhm) they fell from 0.60 to
+   about 0.35 V during the decision. Any imbalance between the two paths turned
+   that common-mode dip into a differential error, about 1.5 mV for each kOhm
+   of imbalance near 30 kOhm. A 200 fF cap_cmim on each comparator input cuts
+   the dip to 19 mV, and the error to at most 0.56 mV. In conversion the
+   capacitor sits on the top plate and cuts the comparator's signal by about
+   9 %.
+
+Pins switched onto the top plates
+   Driving the pins onto the top plates in test mode, with the comparator left
+   on the plates, matched the offset but raised the held-code droop at ff_hot
+   and 1.08 V from 3.0 to 7.7 LSB. A plate at 0.05 V leaves an off NMOS with
+   only 50 mV of reverse bias. Wide devices on a floating node leak through
+   their well junctions too, so every device that touches a top plate stays
+   small and long.
+
+Settling check with codes the converter never sees
+   Code 1023 from an input of 0 V pushed the top plate to 1.39 V, above the
+   supply, and the top-switch leakage then looked like a 48 mV settling error.
+   The settling checks step through the trial codes that the search produces,
+   from 512.

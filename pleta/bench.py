@@ -1,0 +1,40 @@
+"""What every post script shares: the run folder, the corner and the printout."""
+
+import os
+import sys
+
+from .waveform import MeasurementError
+
+CLOCK_PERIOD = 1 / 1.2e6
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def run_file(name):
+    return os.path.join(environment("SIGNOFF_DIR"), name)
+
+
+def corner_value(name):
+    try:
+        return float(environment(f"SIGNOFF_{name.upper()}"))
+    except ValueError as error:
+        raise MeasurementError(f"SIGNOFF_{name.upper()} is not a number") from error
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(measure):
+    """Run a measurement and print its figures; any failure exits non-zero."""
+    try:
+        report(measure())
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,36 @@
+* PLETA comparator input multiplexer, top plates or pins
+
+.subckt pleta_testmux TOPP TOPN VINP VINN VCM CMPP CMPN TESTEN TESTEN_N VDDA VSS
+
+* top-plate paths, closed in normal operation
+XTPN TOPP TESTEN_N CMPP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTPP TOPP TESTEN CMPP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTNN TOPN TESTEN_N CMPN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XTNP TOPN TESTEN CMPN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* Each pin path is an NMOS on TESTEN in series with a PMOS on TESTEN_N, so it
+* conducts only while TESTEN is high and TESTEN_N is low, and then both
+* devices of the top-plate path are off. That breaks before it makes in
+* either direction, whichever select moves first.
+* The middle node is held at VCM while the path is open. The device next to
+* the comparator input is a long PMOS, because it sits on a floating top
+* plate that swings to within 60 mV of either rail, and it leaks least there
+* at ff_hot.
+XIPA VINP TESTEN MIDP VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XIPB MIDP TESTEN_N CMPP VDDA sg13_lv_pmos w=0.3u l=1u ng=1
+XIPS MIDP TESTEN_N VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+XINA VINN TESTEN MIDN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XINB MIDN TESTEN_N CMPN VDDA sg13_lv_pmos w=0.3u l=1u ng=1
+XINS MIDN TESTEN_N VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* comparator input reservoirs
+* When CLKC rises, the input pair's gates draw charge from the inputs. Behind
+* the pin path alone (0.13 to 0.65 MOhm) both inputs dip by about 220 mV
+* during the decision, and the path mismatch turns that into millivolts of
+* differential error. About 200 fF holds the dip near 20 mV and leaves the
+* pin path time constant near 170 ns at ss_cold, well inside a clock cycle.
+XCP CMPP VSS cap_cmim w=11.5u l=11.5u
+XCN CMPN VSS cap_cmim w=11.5u l=11.5u
+
+.ends pleta_testmux

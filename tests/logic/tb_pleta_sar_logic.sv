@@ -1,0 +1,295 @@
+// Self-checking testbench of pleta_sar_logic around an ideal SAR front end
+`timescale 1ns/1ps
+
+module tb_pleta_sar_logic;
+
+    localparam real PERIOD_NS = 1000.0 / 1.2;
+    localparam real SPAN_V = 2.0;
+    localparam real LSB_V = SPAN_V / 1024.0;
+    localparam real COMPARATOR_DELAY_NS = 20.0;
+    localparam real SETTLE_NS = 5.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       test = 1'b0;
+    logic       q = 1'b0;
+    logic       smpb, smpt, clkc, testen, done, cmp;
+    logic [9:0] dp, dn, dout;
+    logic [35:0] outputs;
+
+    // Icarus 13 reports $isunknown of a concatenation as 1, so we test a vector
+    assign outputs = {smpb, smpt, dp, dn, clkc, testen, dout, done, cmp};
+
+    pleta_sar_logic dut (
+        .CLK    (clk),
+        .RST_N  (rst_n),
+        .TEST   (test),
+        .Q      (q),
+        .SMPB   (smpb),
+        .SMPT   (smpt),
+        .DP     (dp),
+        .DN     (dn),
+        .CLKC   (clkc),
+        .TESTEN (testen),
+        .DOUT   (dout),
+        .DONE   (done),
+        .CMP    (cmp)
+    );
+
+    always #(PERIOD_NS / 2.0) clk = !clk;
+
+    // Bookkeeping
+    integer passed = 0;
+    integer failed = 0;
+    integer cycle = 11;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %0t cycle %0d: %s", $realtime, cycle, what);
+        end
+    endtask
+
+    function automatic int ideal_code(input real volts);
+        real scaled;
+        scaled = $floor((volts + SPAN_V / 2.0) / LSB_V);
+        if (scaled < 0.0)
+            return 0;
+        if (scaled > 1023.0)
+            return 1023;
+        return int'(scaled);
+    endfunction
+
+    function automatic logic [9:0] expected_trial(input int code, input int cycle_number);
+        int bit_index;
+        bit_index = 10 - cycle_number;
+        return ((code >> (bit_index + 1)) << (bit_index + 1)) | (1 << bit_index);
+    endfunction
+
+    // Ideal front end
+    // The arrays hold the input from the falling edge of SMPT. The comparator
+    // decides once per CLKC pulse and holds Q, and in test mode it reads the pins.
+    real vin = 0.0;
+    real held = 0.0;
+
+    always @(negedge smpt) held = vin;
+
+    always @(posedge clkc) begin
+        #(COMPARATOR_DELAY_NS);
+        if (testen)
+            q = (vin > 0.0);
+        else
+            q = ((real'(dp) - 512.0) * LSB_V > held);
+    end
+
+    // Cycle reference
+    // The testbench counts cycles on its own, entering cycle 11 with reset.
+    logic   q_at_edge = 1'b0;
+    logic   testen_before = 1'b0;
+    logic   converting = 1'b0;
+    logic   done_expected = 1'b0;
+    logic   [9:0] dout_expected = 10'd0;
+    real    clk_fall_time = 0.0;
+    integer smpt_falls = 0;
+    logic   reset_seen = 1'b0;
+
+    always @(negedge rst_n) begin
+        reset_seen = 1'b1;
+        cycle = 11;
+        converting = 1'b0;
+        dout_expected = 10'd0;
+    end
+
+    always @(posedge clk) begin
+        q_at_edge = q;
+        if (rst_n) begin
+            cycle = (cycle == 11) ? 0 : cycle + 1;
+            done_expected = (cycle == 11) && converting;
+            if (done_expected)
+                dout_expected = 10'(ideal_code(held));
+            if (cycle == 11)
+                converting = 1'b0;
+            if (cycle == 1)
+                converting = !testen;
+        end
+        #(SETTLE_NS);
+        if (rst_n)
+            check_first_half();
+    end
+
+    always @(negedge clk) begin
+        clk_fall_time = $realtime;
+        #(SETTLE_NS);
+        if (rst_n)
+            check_second_half();
+    end
+
+    // Every output known from reset on
+    always @(outputs) begin
+        #0.001;
+        if (reset_seen)
+            check(!$isunknown(outputs), "output unknown");
+    end
+
+    // Sampling instant
+    always @(negedge smpt) begin
+        smpt_falls++;
+        check(cycle == 0 && !clk && $realtime == clk_fall_time,
+              "SMPT falls exactly at the falling CLK edge of cycle 0");
+    end
+
+    // Cycle table, first half
+    task automatic check_first_half();
+        check(!$isunknown(outputs), "no unknown output");
+        check(testen == testen_before || cycle == 11, "TESTEN changes only at the start of cycle 11");
+        testen_before = testen;
+        check(clkc == 1'b0, "CLKC low in the first half");
+        check(dn == ~dp, "DN is the complement of DP");
+        check(cmp == q_at_edge, "CMP is Q registered");
+        check(done == done_expected, $sformatf("DONE %b, expected %b", done, done_expected));
+        check(dout == dout_expected, $sformatf("DOUT %0d, expected %0d", dout, dout_expected));
+        if (testen) begin
+            check(!smpb && !smpt, "SMPB and SMPT low in test mode");
+            check(dp == 10'd512, "DP at mid-code in test mode");
+        end else begin
+            check(smpb == (cycle == 11 || cycle == 0), "SMPB high in cycles 11 and 0 only");
+            check(smpt == (cycle == 11 || cycle == 0), "SMPT high in cycles 11 and 0 only");
+            if (cycle >= 1 && cycle <= 10)
+                check(dp == expected_trial(ideal_code(held), cycle),
+                      $sformatf("trial code %0d, expected %0d", dp,
+                                expected_trial(ideal_code(held), cycle)));
+        end
+    endtask
+
+    // Cycle table, second half
+    task automatic check_second_half();
+        check(dn == ~dp, "DN is the complement of DP");
+        if (testen) begin
+            check(!smpb && !smpt, "SMPB and SMPT low in test mode");
+            check(clkc == 1'b1, "CLKC on every cycle in test mode");
+            check(dp == 10'd512, "DP at mid-code in test mode");
+        end else begin
+            check(smpb == (cycle == 11 || cycle == 0), "SMPB high in cycles 11 and 0 only");
+            check(smpt == (cycle == 11), "SMPT low after the sampling instant");
+            check(clkc == (cycle >= 1 && cycle <= 10), "CLKC in cycles 1 to 10 only");
+        end
+    endtask
+
+    // Stimulus helpers
+    // Step past the edge before reading the cycle count, which the checker
+    // updates at the same edge.
+    task automatic wait_cycle(input integer number);
+        do begin
+            @(posedge clk);
+            #1;
+        end while (cycle != number);
+    endtask
+
+    // Sets the input in cycle 11, ahead of the sampling instant in cycle 0
+    task automatic convert(input real volts);
+        if (cycle != 11)
+            wait_cycle(11);
+        #(PERIOD_NS / 8.0);
+        vin = volts;
+        wait_cycle(11);
+        #(2.0 * SETTLE_NS);
+        check(done == 1'b1, "DONE at the end of a conversion");
+        check(dout == 10'(ideal_code(volts)),
+              $sformatf("code %0d at %f V, expected %0d", dout, volts, ideal_code(volts)));
+    endtask
+
+    real levels[] = '{0.0, -1.0, 1.0, 0.999, -0.999, 0.3, -0.5, 0.5, 0.001, -0.001,
+                      LSB_V, -LSB_V, 0.123456, -0.777, 0.62};
+    integer test_mode_cycles;
+    integer clkc_pulses;
+    integer cmp_changes;
+
+    always @(posedge clkc) if (testen) clkc_pulses++;
+    always @(cmp) if (testen) cmp_changes++;
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+
+        // Reset
+        // RST_N starts unknown so that its fall is an edge for the flops.
+        #0.2;
+        rst_n = 1'b0;
+        #1;
+        check(!$isunknown(outputs),
+              "outputs known during reset");
+        check(smpb && smpt && !clkc && !done && dout == 10'd0 && !testen,
+              "reset enters cycle 11 with DOUT cleared");
+        #(3.3 * PERIOD_NS);
+        rst_n = 1'b1;
+
+        // Codes across full scale
+        foreach (levels[i])
+            convert(levels[i]);
+        check(smpt_falls == levels.size(),
+              $sformatf("%0d sampling instants in %0d conversions", smpt_falls, levels.size()));
+
+        // Reset in the middle of a conversion
+        vin = -0.2;
+        wait_cycle(5);
+        #(PERIOD_NS / 3.0);
+        rst_n = 1'b0;
+        #1;
+        check(smpb && smpt && !clkc && !done && dout == 10'd0 && !testen,
+              "asynchronous reset in cycle 5");
+        #(2.0 * PERIOD_NS);
+        rst_n = 1'b1;
+        wait_cycle(11);
+        #(2.0 * SETTLE_NS);
+        check(done && dout == 10'(ideal_code(-0.2)), "first conversion after reset");
+
+        // Test mode entered in cycle 2
+        convert(0.3);
+        check(ideal_code(0.3) == 665, "ideal code of +0.3 V is 665");
+        wait_cycle(2);
+        #(PERIOD_NS / 3.0);
+        test = 1'b1;
+        do begin
+            @(posedge clk);
+            #(2.0 * SETTLE_NS);
+            if (cycle != 11)
+                check(!testen, "TESTEN low until the conversion ends");
+        end while (cycle != 11);
+        check(testen, "TESTEN rises at the start of cycle 11");
+        check(done && dout == 10'd665, $sformatf("interrupted conversion gives %0d", dout));
+
+        // In test mode
+        clkc_pulses = 0;
+        cmp_changes = 0;
+        for (test_mode_cycles = 0; test_mode_cycles < 30; test_mode_cycles++) begin
+            @(posedge clk);
+            vin = (test_mode_cycles % 3 == 0) ? -0.004 : 0.004;
+        end
+        check(clkc_pulses == 30, $sformatf("%0d CLKC pulses in 30 test-mode cycles", clkc_pulses));
+        check(cmp_changes >= 10, "CMP follows Q in test mode");
+        check(dout == 10'd665, "DOUT holds in test mode");
+
+        // Leave test mode with a new input
+        vin = -0.45;
+        wait_cycle(5);
+        test = 1'b0;
+        wait_cycle(11);
+        #(2.0 * SETTLE_NS);
+        check(!testen && !done, "TESTEN falls at the start of cycle 11, no DONE");
+        wait_cycle(11);
+        #(2.0 * SETTLE_NS);
+        check(done && dout == 10'(ideal_code(-0.45)),
+              $sformatf("first conversion after test mode gives %0d, expected %0d",
+                        dout, ideal_code(-0.45)));
+
+        convert(0.0);
+        check(dout == 10'd512, "512 at 0 V");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from conftest import PERIOD, write_wrdata
+from pleta import power
+from pleta.waveform import MeasurementError
+
+
+def power_record(path, vdda_amps, vref_amps, conversions=4, spike=0.0):
+    time = np.arange(0, 12 * conversions * PERIOD + 2 * PERIOD, 2e-9)
+    done = np.where(((time / PERIOD) % 12 >= 11) & ((time / PERIOD) % 12 < 12), 1.2, 0.0)
+    charge_vdda = -vdda_amps * time
+    # a short charge step at each conversion, as the DAC switching gives
+    charge_vref = -vref_amps * time - spike * np.floor(time / (12 * PERIOD))
+    write_wrdata(path, {"time": time, "v(done)": done, "charge_vdda": charge_vdda, "charge_vref": charge_vref})
+    return str(path)
+
+
+def test_known_currents(tmp_path):
+    figures = power.measure_file(power_record(tmp_path / "p.dat", 1e-6, 0.5e-6), 1.2, 1.0)
+    assert figures["vdda_uw"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["vref_uw"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["analog_uw"] == pytest.approx(1.7, rel=1e-3)
+
+
+def test_supplies_are_not_swapped(tmp_path):
+    figures = power.measure_file(power_record(tmp_path / "p.dat", 2e-6, 0.0), 1.2, 1.0)
+    assert figures["vdda_uw"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["vref_uw"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_charge_steps_count_once_a_conversion(tmp_path):
+    # 1 pC a conversion of 10 us from 1.0 V is 0.1 uW
+    figures = power.measure_file(power_record(tmp_path / "p.dat", 0.0, 0.0, spike=1e-12), 1.2, 1.0)
+    assert figures["vref_uw"] == pytest.approx(0.1, rel=1e-2)
+
+
+def test_too_few_conversions_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        power.measure_file(power_record(tmp_path / "p.dat", 1e-6, 0.0, conversions=1), 1.2, 1.0)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "p.dat"
+    write_wrdata(path, {"time": np.array([0.0, 1.0]), "v(done)": np.array([0.0, 0.0])})
+    with pytest.raises(MeasurementError):
+        power.measure_file(str(path), 1.2, 1.0)
