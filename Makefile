@@ -18,7 +18,7 @@ build/rtl/pleta_sar_cosim.vvp: rtl/pleta_sar_cosim.sv rtl/pleta_sar_logic.sv
 
 # unit array, typed out by its script
 cdac:
-	$(PYTHON) spice/pleta_cdac.py > spice/pleta_cdac.spice
+	$(PYTHON) spice/pleta_cdac.py
 
 # one conversion run of the eight DC levels at typical, with its codes
 convert: rtl

@@ -69,8 +69,10 @@ XMQBP1 QBPS LNB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMQBP2 QB Q QBPS VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * Wire loads of the long nets
-XCFN FN VSS cparasitic c=2f
-XCFP FP VSS cparasitic c=2f
+* FN and FP carry 5 fF: the routing of the pair drains, plus margin that keeps
+* ngspice from stalling at ss_cold when LN falls onto FN, and lowers the noise.
+XCFN FN VSS cparasitic c=5f
+XCFP FP VSS cparasitic c=5f
 XCLN LN VSS cparasitic c=2f
 XCLP LP VSS cparasitic c=2f
 XCCLK CLKI VSS cparasitic c=3f
