@@ -50,8 +50,8 @@ and names the part that will.
      - breaks testmode_trip
      - Test-mode pins are driven around VDDA/2, and the comparator's reference
        deck uses the same common mode and source impedance.
-     - testmode at every corner. The recorded sweep of offset against common
-       mode at ff_hot is not run yet.
+     - testmode at every corner, 3 samples each. The recorded sweep of offset
+       against common mode at ff_hot is not run yet.
    * - 5
      - At ss_cold every switch near mid-rail is in weak inversion. A long top
        switch leaves the first conversion after a large step off by tens of
@@ -65,7 +65,11 @@ and names the part that will.
      - With the pair at 0.54 V at ss_cold a pair of W/L 3 sets 120 to 360 nA and
        T_OD of 50 to 150 ns.
      - breaks decision_time
-     - Input pair W/L above 10 at about 3.4 um2, tail wide enough never to limit.
+     - Input pair W/L of 13.6 at 3.4 um2. The premise does not hold in this
+       kit: V_TN is about 0.35 V at ss_cold, so the pair is in moderate to
+       strong inversion at 0.54 V and would draw some 90 uA. A narrow long tail
+       in triode sets 10 to 12 uA instead, and the decision at 1 mV takes about
+       8 ns at ss_cold.
      - comparator_delay at ss_cold, 0 and 105 C
    * - 7
      - Minimum-size latch NMOS and FN/FP loads add 3 to 4 mV of offset after the
@@ -85,11 +89,13 @@ and names the part that will.
      - Transistor logic and 2,048 capacitor nodes make a whole-converter
        transient take 9 to 50 minutes.
      - costs CI time
-     - The RTL runs through d_cosim with kit buffers at its outputs, only probed
-       nodes are saved, gear integration, and the test-mode search steps once a
-       cycle inside one transient.
-     - the run times of every whole-converter bench, in the CI log and the
-       README
+     - The RTL runs through d_cosim with kit inverters at its outputs, only
+       probed nodes are saved, gear integration, a 20 ns step limit in quiet
+       stretches, and the test-mode search steps once a cycle inside one
+       transient. The DAC's bit drivers share one enable pair an array.
+     - the run times in the README. A 90 us converter run takes about 6
+       minutes on one thread at reltol=1e-4, over the 5 minute target; a
+       looser tolerance stalled at ss_cold.
    * - 10
      - The SNDR budget used the MSB DNL sigma and 0.6 mV of noise, which add to
        56.4 dB rather than 58 dB.
@@ -110,8 +116,14 @@ and names the part that will.
        almost no reverse bias. The off test-path NMOS sees VGS of 0 V with the
        pin at 0 V.
      - threatens dc_levels at the corners of the range
-     - The test path is a T-switch whose middle node is held at VCM while off.
-     - sampling (droop_lsb) and dc_levels at ff_hot with VDDA at 1.08 V
+     - The test path is a T-switch whose middle node is held at VCM while off,
+       and the top switch's NMOS is two stacked devices. The held-code droop is
+       still 0.82 LSB at ff_hot and 1.48 LSB at ff_hot and 1.08 V against a
+       budget of 0.25 LSB, and is listed as unmet. Over a real conversion the
+       plates return to VCM after the first decisions, and dc_levels converts
+       with no error at ff_hot at both supplies.
+     - sampling (droop_lsb) and dc_levels at ff_hot with VDDA at 1.08 V, rows
+       top_plate_droop_low_supply and dc_levels_low_supply
    * - S2
      - A figure printed as a signed difference passes any large negative error
        against a lone maximum.

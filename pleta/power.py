@@ -1,9 +1,7 @@
-"""Average supply and reference power over whole conversions.
+"""Average supply and reference power over whole conversions."""
 
-The deck integrates each source current itself (ngspice integ), so the
-linearised record keeps every charge spike that a plain current record
-sampled on a coarse grid would lose.
-"""
+# The deck integrates each source current itself (ngspice integ), so that the
+# linearised record keeps every charge spike that a coarse grid would lose.
 
 import numpy as np
 

@@ -1,10 +1,4 @@
-"""Test-mode trip point of the converter against the comparator's own offset.
-
-Both decks are written from one template with the same sources, source
-impedance and common mode (VDDA/2), and the comparator as the first instance,
-so that a mismatch seed gives its devices the same draws in both.  Each deck
-searches its trip point by bisection, one decision a clock cycle.
-"""
+"""Test-mode trip point of the converter against the comparator's own offset."""
 
 import os
 import re
@@ -25,6 +19,9 @@ CELLS = ("pleta_comparator", "pleta_sampler", "pleta_cdac", "pleta_topswitch", "
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 PORTS = "vinp vinn clk rst_n test " + " ".join(f"dout{bit}" for bit in range(9, -1, -1)) + " done cmp vdda vddd vref 0"
 
+# Both decks come from one template, with the comparator as the first instance,
+# because the kit draws mismatch in expansion order: only then does a seed give
+# the comparator the same devices in both.
 COMPARATOR = {
     "DUT": "XCMP vinp vinn clkc q qb vdda 0 pleta_comparator",
     "FIXTURE": "\n".join([

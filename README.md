@@ -23,29 +23,49 @@ dynamic comparator with a source-driven latch reads the top plates once a bit.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) in
-the run named beside it. Runs named `signoff run` are the whole sign-off run,
-`signoff run signoff/pleta.toml` on the tree as committed with this README
-(2026-12-25); the others are single benches run with `signoff sim` during design.
+Every figure below comes from the schematic netlists (no block is drawn yet).
+All of them were made by one run of `make test` (pytest, then
+`signoff run signoff/pleta.toml`) in a clean clone of commit 03410f5, on
+2026-12-25. Its circuits, benches and configuration are the ones in this tree. The run ended SIGNOFF OPEN, with every failure on the
+pending list.
 
-| Row | Limit | Figure | Corners | Source and run |
+| Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| dc_levels (eight levels, after the mid-code offset) | at most 2 LSB | RESULT | tt, ss_cold, ff_hot | schematic, signoff run |
-| function_typical | at most 2 LSB | RESULT | tt | schematic, signoff run |
-| testmode_trip | at most 1 mV | RESULT | tt, ss_cold, ff_hot, 3 samples | schematic, signoff run |
-| power (VDDA and VREF) | at most 4 uW | RESULT | tt | schematic, signoff run |
-| decision_time at 1 mV | at most 100 ns | RESULT | ss_cold at 0 and 105 C | schematic, signoff run |
-| comparator_energy | at most 150 fJ | RESULT | tt | schematic, signoff run |
-| offset_sigma | at most 6 mV | RESULT | tt, 30 samples | schematic, signoff run |
-| comparator_noise (stretch, estimate from .noise) | at most 0.35 LSB | RESULT | tt at 105 C | schematic, signoff run |
+| dc_levels: eight levels, error after the mid-code offset | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | schematic |
+| function_typical | at most 2 LSB | 0 LSB | tt | schematic |
+| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.195 mV worst | tt, ss_cold, ff_hot, 3 samples each | schematic |
+| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.76 uW | tt | schematic |
+| decision_time at 1 mV | at most 100 ns | 8.3 ns (0 C), 7.4 ns (105 C) | ss_cold | schematic |
+| comparator_energy | at most 150 fJ | 140 fJ | tt | schematic |
+| offset_sigma | at most 6 mV | 2.31 mV | tt, 30 samples | schematic |
+| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.43 LSB, unmet | tt at 105 C | schematic |
+| logic_power (stretch, no limit) | | not measured | | needs the flow's gate netlist |
 | model_match, sndr, sndr_stretch | | not built | | the model comes later |
-| logic_bench, logic_reset, flow rows, logic_power | | not built | | the flow comes later |
+| logic_bench, logic_reset, flow rows | | not built | | the bench and the flow come later |
 
-The project's own rows (design-review findings and the crossings of the ranges)
-are in signoff/pleta.toml and are printed by the same run.
+The project's own rows, from the design review and from the crossings of the
+ranges, came out of the same run:
 
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| dc_levels_low_supply | at most 2 LSB | 0 LSB | ff_hot at 1.08 V |
+| comparator_single_evaluation (evaluations a CLKC pulse at 1 mV, 10 mV, 0.5 V) | exactly 1 | 1 | tt, ss_cold, ff_hot |
+| comparator_polarity (wrong decisions at +-1 mV and +-0.2 mV) | 0 | 0 | ss_cold at 0 and 105 C |
+| comparator_memory | at most 0.1 mV | 0.007 mV | tt |
+| testmode_change_codes (+0.3 V, TEST raised in cycle 2) | at most 1 LSB | 0 LSB (665 each time) | tt |
+| testmode_change_span (TESTEN high) | 12 cycles | 12 cycles | tt |
+| sampling_settling (full-scale step, 1.25 us of tracking) | at most 0.25 LSB | 0.0007 LSB | tt, ss_cold, ff_hot |
+| dac_transfer | at most 0.25 LSB | 0.023 LSB | tt, ss_cold, ff_hot |
+| top_plate_droop (first trial code held for 8 us) | at most 0.25 LSB | 0.24 (tt), 0.04 (ss_cold), 0.82 LSB (ff_hot), unmet | tt, ss_cold, ff_hot |
+| top_plate_droop_low_supply | at most 0.25 LSB | 1.48 LSB, unmet | ff_hot at 1.08 V |
+| logic_cosim (the co-simulated logic against its cycle table) | 0 errors | 0 | tt, ss_cold, ff_hot |
+
+The planted fault (tests/faults/) makes comparator_energy fail, as it must.
 Open items, with their best figures and reasons, are listed in
-[signoff/pending](signoff/pending), which `make test` prints at the end.
+[signoff/pending](signoff/pending), which `make test` prints at the end. The
+design is described in [doc/design.rst](doc/design.rst), the review of the plan
+in [doc/design_review.rst](doc/design_review.rst), and the failures met while
+building it in [doc/failures.rst](doc/failures.rst).
 
 ## Use
 
@@ -74,8 +94,26 @@ Open items, with their best figures and reasons, are listed in
 | pleta/ | measurements in Python, run after the decks |
 | tests/ | pytest tests of the measurements, the logic testbench, test cases and planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design failures met so far |
+| doc/ | the design, the review of the plan and the design failures met so far |
 
 ## Run times
 
-RUNTIMES
+The whole of `make test` took 15 minutes 23 seconds on 8 cores in the run
+above. signoff runs the benches in parallel, so each figure below is the wall
+time of one ngspice run on one thread while the other cores were busy.
+
+| Bench | Simulated | Time a run |
+|---|---|---|
+| dc_levels (nine conversions) | 92 us | 4.6 to 6.5 minutes |
+| power (five conversions) | 51 us | 3.3 minutes |
+| testmode_change | 42 us | 2.5 minutes |
+| testmode (both decks, one sample) | 25 us each | 1.5 to 2 minutes |
+| comparator_offset (one sample) | | about 1.3 minutes |
+| comparator_memory | | 2.6 minutes |
+| sampling | 43 us | 0.4 to 0.7 minutes |
+
+The plan asks for every whole-converter run to stay under 5 minutes on one
+thread. dc_levels at tt (6.0 minutes) and ss_cold (6.5 minutes) are over that
+under full load. A looser tolerance (reltol=1e-3) halved the time, but stalled
+at ss_cold with a timestep too small on the comparator's FN node
+(doc/failures.rst), so every deck runs at reltol=1e-4.
