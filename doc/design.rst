@@ -7,7 +7,9 @@ cap_cmim units while the top plates are held at VCM. The top switches open
 first and set the sampling instant, the bottom plates are then driven from VREF
 or VSS by the trial code, and the comparator reads the two top plates once a
 bit. This note describes the blocks as built and where they depart from the
-plan.
+plan. Its figures come from single-bench runs of the schematic with
+``signoff sim`` while the blocks were designed, unless a row of the README's
+results table is named. The sign-off figures are in the README.
 
 Conversion
 ----------

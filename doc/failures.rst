@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building PLETA, with its cause and the fix.
+The figures come from the schematic, in single-bench runs with ``signoff sim``
+or in reduced scratch decks made from the same netlists, at the corner named.
 
 Whole converter
 ---------------
