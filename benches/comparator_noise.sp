@@ -1,6 +1,6 @@
 PLETA comparator input-referred noise, estimate from .noise
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddc={vdd}
 .csparam vrefc={vref}
 

@@ -1,6 +1,6 @@
 PLETA comparator input offset by bisection
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddc={vdd}
 
 XDUT INP INN CLKC Q QB VDDA 0 pleta_comparator
