@@ -25,8 +25,10 @@ dynamic comparator with a source-driven latch reads the top plates once a bit.
 
 Every figure below comes from the schematic netlists (no block is drawn yet).
 All of them were made by one run of `make test` (pytest, then
-`signoff run signoff/pleta.toml`) in a clean clone of commit 03410f5, on
-2026-12-25. Its circuits, benches and configuration are the ones in this tree. The run ended SIGNOFF OPEN, with every failure on the
+`signoff run signoff/pleta.toml`) in a clean clone of commit e5f7e33, on
+2026-12-25, with CI's settings (an empty HOME and CI=true). Its circuits,
+benches and configuration are the ones in this tree. An earlier run on
+03410f5 gave the same figures. The run ended SIGNOFF OPEN, with every failure on the
 pending list.
 
 | Row | Limit | Figure | Where | Source |
@@ -98,7 +100,7 @@ building it in [doc/failures.rst](doc/failures.rst).
 
 ## Run times
 
-The whole of `make test` took 15 minutes 23 seconds on 8 cores in the run
+The whole of `make test` took 14 minutes 39 seconds on 8 cores in the run
 above. signoff runs the benches in parallel, so each figure below is the wall
 time of one ngspice run on one thread while the other cores were busy.
 
