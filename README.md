@@ -106,16 +106,16 @@ time of one ngspice run on one thread while the other cores were busy.
 
 | Bench | Simulated | Time a run |
 |---|---|---|
-| dc_levels (nine conversions) | 92 us | 4.6 to 6.5 minutes |
-| power (five conversions) | 51 us | 3.3 minutes |
-| testmode_change | 42 us | 2.5 minutes |
-| testmode (both decks, one sample) | 25 us each | 1.5 to 2 minutes |
-| comparator_offset (one sample) | | about 1.3 minutes |
-| comparator_memory | | 2.6 minutes |
-| sampling | 43 us | 0.4 to 0.7 minutes |
+| dc_levels (nine conversions) | 92 us | 4.1 to 6.1 minutes |
+| power (five conversions) | 51 us | 3.4 minutes |
+| testmode_change | 42 us | 2.2 minutes |
+| testmode (both decks, one sample) | 25 us each | 1.5 to 1.7 minutes |
+| comparator_offset (one sample) | | 0.9 to 1.4 minutes |
+| comparator_memory | | 2.3 minutes |
+| sampling | 43 us | 0.4 to 0.6 minutes |
 
 The plan asks for every whole-converter run to stay under 5 minutes on one
-thread. dc_levels at tt (6.0 minutes) and ss_cold (6.5 minutes) are over that
+thread. dc_levels at tt (6.1 minutes) and ss_cold (6.0 minutes) are over that
 under full load. A looser tolerance (reltol=1e-3) halved the time, but stalled
 at ss_cold with a timestep too small on the comparator's FN node
 (doc/failures.rst), so every deck runs at reltol=1e-4.
