@@ -6,7 +6,9 @@ and worked from the requirements and the plan alone, by reading and hand
 calculation. A second reading of the plan added the cases S1 and S2. Each row
 gives the failing case, how much it matters, the fix now in the design, and the
 bench or run that covers it. Where no bench covers a row yet, the row says so
-and names the part that will.
+and names the part that will. The measured figures in the table come from the
+schematic, in the run named in the README's results (``make test`` in a clean
+clone of commit e5f7e33).
 
 .. list-table::
    :header-rows: 1

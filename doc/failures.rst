@@ -32,8 +32,20 @@ Loose tolerance in the converter decks
    gave the same codes at tt, but at ss_cold the transient stopped with a
    timestep too small on the comparator's FN node at 73 us, and the test-mode
    reference deck moved by 1 to 4 mV with the source impedance. Every deck runs
-   at reltol=1e-4, as the kit's models need. A 20 ns limit on the time step in
-   quiet stretches, in place of 5 ns, gives the same codes in less time.
+   at reltol=1e-4. A 20 ns limit on the time step in quiet stretches, in place
+   of 5 ns, gives the same codes in less time.
+
+Stall on FN at ss_cold
+   With the 200 fF test-path capacitors in place, dc_levels at ss_cold stopped
+   at 25.5 us with a timestep too small on FN even at reltol=1e-4. It happened
+   about 17 ns into a decision, where the falling LN has reached FN and the
+   latch NMOS between them has almost no drain-source voltage, while the
+   decided latch is about to stop the internal clock. Trapezoidal integration
+   and looser or tighter tolerances only moved the stall (reltol=1e-5 passed
+   but takes three times as long). The wire load on FN and FP went from 2 to
+   5 fF, closer to what routing the pair's drains will add, and the runs at
+   every corner and sample have passed since. The extra capacitance costs about 5 fJ
+   a decision (140 fJ) and lowers the noise estimate from 0.59 to 0.43 LSB.
 
 Logic in ngspice
 ----------------
@@ -49,6 +61,16 @@ A missing .vvp only warns
    and runs on with every output low. The logic smoke bench checks levels in
    every cycle, and every converter measurement fails when it finds no DONE
    pulse or the wrong number of conversions.
+
+X from a concatenation in Icarus
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every
+   bit is known, so the reset check failed on a clean design. The testbench
+   assigns the outputs to one 36-bit vector and tests that.
+
+Edge race in the logic testbench
+   The stimulus and the testbench's cycle counter both woke on the same rising
+   edge, so whichever ran first decided the count. The testbench steps 1 ns past
+   the edge before it reads the count.
 
 Reset at time zero in Icarus
    An RST_N that starts low through its declaration gives the flops no edge,
@@ -133,6 +155,14 @@ No break before make with plain gates on TESTEN and TESTEN_N
    TESTEN rose while the top-plate path waited for TESTEN_N, so both conducted
    for an inverter delay. Each pin path is now an NMOS on TESTEN in series with
    a PMOS on TESTEN_N, which conducts only once both selects have switched.
+
+A transient check that could not see shoot-through
+   Integrating the smaller of the two path currents during the select edges
+   gave about 0.3 fC for both a correct and a faulty multiplexer, because
+   charging the comparator input masks any shoot-through. Break before make is
+   checked instead by a DC sweep over every pair of select levels, which gives
+   at most 21 nA from pin to top plate at ff_hot and 1.08 V against 11 uA for
+   plain gates.
 
 Pin-path leakage next to the comparator input
    An NMOS next to the comparator input leaked 0.27 nA at ff_hot and 1.08 V
