@@ -1,13 +1,31 @@
 # PLETA build and checks
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl cdac convert test pytest logic signoff pending clean
+# Python environment under build/, on top of the kit's Python for klayout.db
+KIT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: rtl convert
+.PHONY: all venv rtl cdac convert test pytest logic kit-rules record-crossings signoff pending clean
+
+all: venv rtl convert
+
+venv: $(VENV)/ready
+
+# The .pth line makes the kit's packages (klayout, numpy) visible inside the
+# environment, because a venv made from another venv only sees the base Python.
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(KIT_PYTHON) -m venv $(VENV)
+	$(KIT_PYTHON) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])" \
+	  > $$($(VENV)/bin/python -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")/kit.pth
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/python -c "import klayout.db, numpy, scipy, pytest"
+	touch $@
 
 # logic for the whole-converter decks
 rtl: build/rtl/pleta_sar_cosim.vvp
@@ -17,27 +35,99 @@ build/rtl/pleta_sar_cosim.vvp: rtl/pleta_sar_cosim.sv rtl/pleta_sar_logic.sv
 	iverilog -g2012 -s pleta_sar_cosim -o $@ $^
 
 # unit array, typed out by its script
-cdac:
+cdac: venv
 	$(PYTHON) spice/pleta_cdac.py
 
 # one conversion run of the eight DC levels at typical, with its codes
-convert: rtl
-	$(SIGNOFF) sim signoff/pleta.toml dc_levels --corner tt
+convert: venv rtl layout
+	$(SIGNOFF) sim signoff/pleta.toml dc_levels --corner tt --samples 0
 
-pytest:
+pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
 logic: rtl
 	bash tests/logic/run.sh
 
-signoff: rtl
+# our own measurement of LU.b and the wide-metal spacing on the drawn comparator
+kit-rules: venv layout
+	$(PYTHON) -m pleta.kit_rules build/layout/pleta_comparator.gds --cell pleta_comparator
+
+signoff: venv rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-test: pytest signoff
+# passives against transistors, each block's shortest bench; outside CI
+CROSSINGS := ss_cold_fast_passives ff_hot_slow_passives
+record-crossings: venv rtl
+	@for corner in $(CROSSINGS); do \
+	  for bench in comparator_delay comparator_energy sampling dc_levels; do \
+	    $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	      --out build/records/crossings/$$corner-$$bench; \
+	  done; \
+	done
+
+test: pytest kit-rules signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build
+
+# layout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: layout layout-picture
+
+# The script runs every time because it reads the comparator netlist, which may be resized.
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/pleta_comparator.py
+
+layout-picture: layout
+	$(KLAYOUT_ENV) klayout -zz -rd gds=build/layout/pleta_comparator.gds -rd png=doc/pleta_comparator_layout.png -r layout/picture.py
+
+# signoff/pleta_comparator.toml judges the GDS, which signoff does not build
+signoff: layout
+# end layout
+
+# comparator records
+# Recorded comparator runs, outside CI, each into build/records/comparator/
+# They run on the schematic, except the extracted energy split.
+COMPARATOR_RECORDS ?= build/records/comparator
+.PHONY: record-energy-split record-energy-split-extracted record-offset-cm record-offset-split
+
+# charge per device group over four decisions at tt, under a minute
+record-energy-split: venv
+	$(SIGNOFF) sim records/comparator.toml comparator_energy_split --schematic --corner tt -j 1 \
+	  --out $(COMPARATOR_RECORDS)/energy-split
+
+record-energy-split-extracted: venv layout
+	$(SIGNOFF) sim records/comparator.toml comparator_energy_split --corner tt -j 1 \
+	  --out $(COMPARATOR_RECORDS)/energy-split-extracted
+
+# five common modes on six seeds at ff_hot, about 15 minutes
+record-offset-cm: venv
+	$(SIGNOFF) sim records/comparator.toml comparator_offset_cm --schematic --corner ff_hot --samples 6 -j 2 \
+	  --out $(COMPARATOR_RECORDS)/offset-cm
+
+# The split is set against the sigma of the 30-sample offset run, about 20 and 15 minutes.
+record-offset-split: venv
+	$(SIGNOFF) sim records/comparator.toml comparator_offset_split --schematic --corner tt -j 1 \
+	  --out $(COMPARATOR_RECORDS)/offset-split
+	$(SIGNOFF) sim signoff/pleta.toml comparator_offset --schematic --corner tt --samples 30 -j 2 \
+	  --out $(COMPARATOR_RECORDS)/offset-sigma
+# end comparator records
+
+# sampling records
+# Recorded sampling-path runs, outside CI, each into build/records/sampling/
+SAMPLING_RECORDS := build/records/sampling
+.PHONY: record-sine record-ends
+
+# coherent sine through sampler and DAC, about 4 minutes a corner
+record-sine: venv
+	$(SIGNOFF) sim records/sampling.toml sampler_sine --corner tt,ss_cold -j 2 --out $(SAMPLING_RECORDS)/sine
+
+# codes near both ends of full scale, about 3 minutes a run
+record-ends: venv rtl
+	$(SIGNOFF) sim records/sampling.toml dc_ends --corner ff_hot --at vdd=1.08 --samples 0 --out $(SAMPLING_RECORDS)/ends-ff_hot-1.08
+	$(SIGNOFF) sim records/sampling.toml dc_ends --corner tt --at vdd=1.2 --samples 0 --out $(SAMPLING_RECORDS)/ends-tt
+# end sampling records

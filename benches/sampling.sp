@@ -1,4 +1,4 @@
-Sampling path: sampler, both DAC halves, top switches, VCM and multiplexer
+Sampling path: sampler, both DAC halves, top switches, VCM, multiplexer and comparator
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vrefc={vref}
@@ -119,15 +119,20 @@ XSMP vinp vinn vsp vsn smpb smpb_n vdda 0 pleta_sampler
 XDACP topp vsp dbp9 dbp8 dbp7 dbp6 dbp5 dbp4 dbp3 dbp2 dbp1 dbp0 smpb smpb_n vref vdda 0 pleta_cdac
 XDACN topn vsn dbn9 dbn8 dbn7 dbn6 dbn5 dbn4 dbn3 dbn2 dbn1 dbn0 smpb smpb_n vref vdda 0 pleta_cdac
 XTOP topp topn vcm smpt smpt_n vdda 0 pleta_topswitch
-XMUX topp topn vinp vinn vcm cmpp cmpn testen testen_n vdda 0 pleta_testmux
+XMUX topp topn vinp vinn vcm muxp muxn testen testen_n vdda 0 pleta_testmux
 
-* comparator input capacitance as the load
-XLP cmpp 0 cparasitic c=20f
-XLN cmpn 0 cparasitic c=20f
+* comparator held in reset as the load, with its input currents measured
+VIP muxp cmpp 0
+VIN muxn cmpn 0
+VCLKC clkc_src 0 0
+XBCLKC clkc clkc_src vddd 0 sg13g2_buf_2
+XCMP cmpp cmpn clkc q qb vdda 0 pleta_comparator
+XLQ q_n q vddd 0 sg13g2_inv_1
+XLQB qb_n qb vddd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save cmpp cmpn vcm
+save cmpp cmpn vcm vip#branch vin#branch
 tran 1n $&tendc 0 10n
 let last = length(time) - 1
 if time[last] < tendc - 1n
@@ -136,7 +141,7 @@ if time[last] < tendc - 1n
 end
 
 * uniform 1 ns grid, so a time maps to an index
-linearize cmpp cmpn vcm
+linearize cmpp cmpn vcm vip#branch vin#branch
 let lsb = 2*vrefc/1024
 let diff = v(cmpp) - v(cmpn)
 
@@ -165,6 +170,17 @@ let plus = diff[floor((tse + 8u)/1n)] - diff[floor(tse/1n)]
 let minus = diff[floor((tsf + 8u)/1n)] - diff[floor(tsf/1n)]
 let droop_lsb = max(abs(plus), abs(minus))/lsb
 echo "droop_lsb = $&droop_lsb"
+
+* comparator input current, the larger of the two inputs over either hold
+let first = floor(tse/1n)
+let second = floor(tsf/1n)
+let currents = vector(4)
+let currents[0] = mean(vip#branch[first,first + 8000])
+let currents[1] = mean(vin#branch[first,first + 8000])
+let currents[2] = mean(vip#branch[second,second + 8000])
+let currents[3] = mean(vin#branch[second,second + 8000])
+let cmp_input_na = vecmax(abs(currents))*1e9
+echo "cmp_input_na = $&cmp_input_na"
 
 * VCM step at the sampling instant
 let vcm_kick_lsb = abs(v(vcm)[floor((tes + 100n)/1n)] - v(vcm)[floor((tes - 5n)/1n)])/lsb

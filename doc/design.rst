@@ -61,8 +61,10 @@ every bottom plate sits at VS, so the inverters joining plates through the
 floating rails do no harm. The data inputs of the array are active low, so the
 P array takes DN and the N array DP, with no inverter in the bit cell.
 
-The top switches are short, wide transmission gates sized at ss_cold, with the
-NMOS as two stacked devices to halve its leakage at ff_hot. VCM comes from an
+The top switches are transmission gates with two stacked 1u/0.2u NMOS and a
+0.6u/0.5u PMOS, sized between settling at ss_cold and leakage into a held plate
+at ff_hot. The units of each array are strapped in rows of 16, each row behind
+its own 10 Ohm strap to the top plate. VCM comes from an
 rhigh divider of 4.4 MOhm with about 15 pF of cap_cmim decoupling.
 
 The test multiplexer connects the comparator to the top plates through small
@@ -100,3 +102,17 @@ about 16 us by hand calculation. After power-up VCM needs about 80 us to come
 within a small fraction of a LSB of mid-supply, and conversions in that time
 should not be used. No bench simulates the power-up itself: every converter
 bench starts from the operating point, with VCM at mid-supply.
+
+Mismatch
+--------
+
+Rows with samples run each sample with the kit's mismatch sections
+(mos_tt_mismatch, cap_typ_mismatch and res_typ_mismatch at tt) and a fixed
+seed a sample. The capacitor draw is on when a run loads the section
+cap_typ_mismatch of cornerCAP.lib, which sets the cap_cmim parameter mm_ok to 1.
+Each cap_cmim then scales its capacitance by an agauss draw of sigma 1 %
+divided by the square root of its area in square micrometres, about 0.88 % for
+our 1.14 um unit. The sample decks of signoff sim load that section, as their
+first lines show. The row dc_levels_mismatch converts the eight DC levels of
+dc_levels at tt on three samples, with every transistor and capacitor of the
+converter drawn.

@@ -52,8 +52,10 @@ clone of commit e5f7e33).
      - breaks testmode_trip
      - Test-mode pins are driven around VDDA/2, and the comparator's reference
        deck uses the same common mode and source impedance.
-     - testmode at every corner, 3 samples each. The recorded sweep of offset
-       against common mode at ff_hot is not run yet.
+     - testmode at every corner, 3 samples each. The recorded sweep
+       ``make record-offset-cm`` (ff_hot, 6 samples, schematic, 2026-12-25,
+       doc/comparator_records.rst): moving the inputs from VDDA/2 to 0.5 V
+       shifts the offset by at most 0.26 mV, with a sigma of 0.15 mV.
    * - 5
      - At ss_cold every switch near mid-rail is in weak inversion. A long top
        switch leaves the first conversion after a large step off by tens of
@@ -77,9 +79,12 @@ clone of commit e5f7e33).
      - Minimum-size latch NMOS and FN/FP loads add 3 to 4 mV of offset after the
        preamp gain.
      - costs margin on offset_sigma
-     - Latch NMOS and FN/FP loads at least 0.25 um2 each.
-     - comparator_offset on 30 seeds. The split of sigma by device group is
-       not run yet.
+     - Latch NMOS 0.5/0.5 (0.25 um2) and FN/FP loads 0.15/2 (0.30 um2).
+     - comparator_offset on 30 seeds. The recorded split ``make
+       record-offset-split`` (tt, schematic, 2026-12-25,
+       doc/comparator_records.rst) puts 3.0 mV on the pair, 1.1 mV on the
+       latch NMOS and under 0.2 mV on each other group. It leaves out the
+       kit's width and length draws.
    * - 8
      - A latch output on the upper NMOS of a NAND stack sees a load that depends
        on the stored state, about 1 mV of memory of the last decision.
@@ -110,22 +115,25 @@ clone of commit e5f7e33).
        gives HD3 near -65 dBc, which the ideal sampler of the model cannot see.
      - costs SNDR in silicon
      - Wide sampler and bit switches, tau at most 20 ns at mid-rail at tt.
-     - not yet covered: the recorded coherent-sine run of sampler and DAC at tt
-       and ss_cold
+     - ``make record-sine`` on 2026-12-25, a coherent 64-point sine at
+       -0.5 dBFS through sampler, both arrays, top switches and multiplexer
+       with the comparator as load: HD3 -114 dBc at tt and -87 dBc at ss_cold
+       (doc/sampling_records.rst)
    * - S1
      - Top-plate leakage is worst at ff, 105 C and 1.08 V, where the first trial
-       with VINP at 1.0 V puts TOPP near 0.04 V and the off top-switch NMOS has
-       almost no reverse bias. The off test-path NMOS sees VGS of 0 V with the
-       pin at 0 V.
+       with VINP at 1.0 V puts the low plate about 0.09 V above VSS and the off
+       top-switch NMOS has almost no reverse bias. The off test-path NMOS sees
+       VGS of 0 V with the pin at 0 V.
      - threatens dc_levels at the corners of the range
      - The test path is a T-switch whose middle node is held at VCM while off,
-       and the top switch's NMOS is two stacked devices. The held-code droop is
-       still 0.82 LSB at ff_hot and 1.48 LSB at ff_hot and 1.08 V against a
-       budget of 0.25 LSB, and is listed as unmet. Over a real conversion the
-       plates return to VCM after the first decisions, and dc_levels converts
-       with no error at ff_hot at both supplies.
+       and the top switch's NMOS is two stacked devices. After three recorded
+       attempts (doc/failures.rst) the held-code droop is 0.2496 LSB at ff_hot,
+       within its 0.25 LSB budget, and 0.574 LSB at ff_hot and 1.08 V, listed
+       as unmet. Over a real conversion the plates return to VCM after the
+       first decisions, and the codes near both ends of full scale there are
+       within 1 LSB.
      - sampling (droop_lsb) and dc_levels at ff_hot with VDDA at 1.08 V, rows
-       top_plate_droop_low_supply and dc_levels_low_supply
+       top_plate_droop_low_supply, dc_levels_low_supply and dc_ends_low_supply
    * - S2
      - A figure printed as a signed difference passes any large negative error
        against a lone maximum.
@@ -134,3 +142,66 @@ clone of commit e5f7e33).
        has a test with a large negative error.
      - tests/test_testmode.py, tests/test_dc_levels.py. model_match comes with
        the model.
+
+Review of the first cut
+-----------------------
+
+The first cut, which converted on transistors with a schematic comparator, was
+reviewed by running CI on a clean clone and reading the netlists and the
+comparator's waveforms at tt. Its five findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator spent 140 fJ on the schematic against a 150 fJ row that
+       is judged on the drawn comparator, and drawing adds capacitance to
+       every node.
+     - breaks comparator_energy once drawn
+     - The energy was split by group (doc/comparator_records.rst). The weak
+       loads, keepers, DECB inverter, CLKI driver and output inverters were
+       made smaller and the wire loads left out, which gives 83 fJ on the
+       schematic. The layout was redrawn compactly after the first drawing
+       spent 267 fJ (doc/failures.rst). The extracted comparator spends
+       ENERGY_TT fJ at tt.
+     - comparator_energy on the extracted comparator in CI_RUN, and
+       ``make record-energy-split``
+   * - R2
+     - The sampling bench loaded CMPP and CMPN with 20 fF, which leaves the
+       input pair's gate current out of the droop.
+     - hides part of the droop
+     - The bench loads them with the comparator, held in reset, and prints its
+       input current: 54 pA at ff_hot on the schematic, 37 pA extracted, out of
+       the gate into a low plate.
+     - sampling (cmp_input_na) at every corner
+   * - R3
+     - Top-plate droop of 0.82 LSB at ff_hot and 1.48 LSB at ff_hot and 1.08 V
+       against 0.25 LSB.
+     - threatens codes near the ends of full scale
+     - Three attempts, each recorded in doc/failures.rst: DAC units strapped in
+       rows behind 10 Ohm (a charge loss in ngspice), a smaller top switch of
+       0.2u stacks, and a smaller multiplexer PMOS. top_plate_droop is met
+       (DROOP_FF LSB at ff_hot). top_plate_droop_low_supply (DROOP_LOW LSB) is
+       out of reach by sizing and listed as unmet with its analysis.
+     - sampling, and the row dc_ends_low_supply, codes near both ends of full
+       scale at ff_hot and 1.08 V (ENDS_LOW LSB)
+   * - R4
+     - ``make`` and ``make test`` needed Python packages installed by hand.
+     - costs set-up time on a fresh machine
+     - The Makefile makes a virtual environment under build/venv from the
+       kit's Python, with the packages of requirements.txt.
+     - CI_RUN, with an empty HOME
+   * - R5
+     - The whole-converter decks take 4 to 6 minutes each, and the drawn
+       comparator and new rows add runs.
+     - threatens the 30 minute CI budget
+     - Row benches that only record, such as the coherent sine and the offset
+       sweeps, run outside CI as make targets. Rows at a single corner stay at
+       that corner.
+     - the run times of CI_RUN in the README (CI_TIME in all)

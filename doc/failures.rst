@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building PLETA, with its cause and the fix.
-The figures come from the schematic, in single-bench runs with ``signoff sim``
-or in reduced scratch decks made from the same netlists, at the corner named.
+The figures come from single-bench runs with ``signoff sim`` or from reduced
+scratch decks made from the same netlists, at the corner named, on the
+schematic unless the extracted comparator is named.
 
 Whole converter
 ---------------
@@ -89,15 +90,43 @@ Gate tunnelling of a MOS load
    A grounded-gate MOS as the comparator's input load on the sampling bench
    drew 4 to 5 nA of gate tunnelling current at ff_hot, 9 LSB of droop, and its
    voltage-dependent capacitance bent the DAC transfer by 0.47 LSB. The bench
-   loads CMPP and CMPN with 20 fF of wire capacitance, and tunnelling is
-   counted separately.
+   then loaded CMPP and CMPN with 20 fF, which left out the input pair's own
+   gate current. It now loads them with the comparator held in reset, whose
+   gate current into a low plate is 54 pA at ff_hot (sampling bench).
+
+Charge lost from a node of 1024 capacitors
+   With all 1024 units of an array on the plate node, each behind the kit's
+   55 mOhm, ngspice lost charge from the floating plate at a rate set by the
+   time step. A scratch deck with only the units on a plate at 1.1 V drifted
+   2 mV in 8 us with 10 ns steps and 0.4 mV with 2 ns, and one unit of the same
+   area did not drift. Tolerances made no difference. The units now sit in
+   rows of 16, each row behind 10 Ohm of strap, and drift under 20 uV. This
+   was the first of three attempts at the top-plate droop (sampling bench,
+   comparator as load): 0.931 to 0.418 LSB at ff_hot, and 1.588 to 1.073 LSB
+   at ff_hot with VDDA at 1.08 V.
 
 Top-switch leakage at the fast corner
-   With the top plate near 0.04 V the off NMOS of the top switch has almost no
-   reverse bias and leaks 0.6 to 0.9 nA per um at ff, 105 C and 1.08 V. A
-   longer device leaks more on this kit. Two stacked 4u/0.13u NMOS leak about
-   half as much at the same on-resistance at ss_cold. The held-code droop is
-   still over its budget there (signoff/pending).
+   With VDDA at 1.08 V the low plate sits 0.09 V above VSS, so the off NMOS of
+   the top switch has almost no reverse bias, and the 4u/0.13u stack put
+   328 pA into it, three quarters of all the plate's leakage. On this kit a
+   0.2u NMOS conducts 4.7 times better than a 0.13u one at ss_cold and leaks
+   2.8 times more, so the best ratio is at 0.2 to 0.3u. The second attempt made
+   the stacks 1u/0.2u, the PMOS 0.6u/0.5u and the VCM dummy 1u/0.2u. The stack
+   now leaks 164 pA, and the droop fell to 0.303 LSB at ff_hot and 0.618 LSB at
+   ff_hot and 1.08 V. Settling at ss_cold went from 0.0006 to 0.016 LSB.
+
+Well junctions of the multiplexer PMOS
+   Both diffusions of the top-plate PMOS of the test multiplexer sit on the
+   plate, and their n-well junctions put 31 to 35 pA into a low plate at
+   ff_hot. The third attempt halved it to 0.3u/0.2u, which gives 0.2496 LSB at
+   ff_hot (met, with no margin) and 0.574 LSB at ff_hot and 1.08 V (unmet). At
+   0.3u/0.13u it leaked the same but the DAC error at ss_cold rose to
+   0.112 LSB, and 0.3u/0.3u gave 0.259 LSB of droop. Sizing cannot reach the
+   low-supply row: without any top-switch leakage the other devices still put
+   about 70 pA on the plates, which leaves 65 pA of the 135 pA budget. The
+   top switch now takes 228 pA and can give up at most about a quarter of its
+   conductance before settling at ss_cold runs out. The row stays unmet, and
+   dc_ends shows the codes near both ends of full scale there (1 LSB).
 
 VCM step at the sampling instant
    The stacked top switch raised the VCM step at the sampling instant to
@@ -193,3 +222,92 @@ Settling check with codes the converter never sees
    supply, and the top-switch leakage then looked like a 48 mV settling error.
    The settling checks step through the trial codes that the search produces,
    from 512.
+
+Stall at the start of a long offset deck
+   Decks that run many transients in one ngspice session (the offset split)
+   stopped with a timestep too small about 3 ns into a transient, before any
+   clock edge, twice on FN (schematic) and once on QPS (extracted). The same
+   transients started in a fresh session pass. Each transient starts from an
+   operating point found by gmin stepping, in which the NOR SR latch sits at
+   its metastable point (Q and QB at 0.61 V) and the unclocked TAIL floats at
+   0.645 V, and that point depends on the previous run's solution. The cause is
+   not fully pinned down. The split decks now move only thresholds and current
+   factors, which did not stall, and leave out the width and length draws.
+
+Noise estimate without the wire loads
+   With the 5 fF wire loads gone from FN and FP, the noise estimate on the
+   schematic rose from 0.43 to 0.81 LSB at tt and 105 C, because the preamp
+   integrates for a shorter time (T_OD 1.2 ns). The drawn comparator brings its
+   own wiring back: 0.25 LSB on the first drawing with 15 fF on FN and FP, and
+   0.51 LSB on the compact one (comparator_noise on the extracted netlist).
+
+A trip error too small for the unit check
+   testmode_trip came out at 0.0078 mV in one run at ss_cold, under a
+   thirty-second of its 1 mV limit, and signoff took it for a figure that lacks
+   its unit prefix and reported it as not measured. The testmode bench now lists
+   trip_error_mv under as_printed.
+
+Comparator layout
+-----------------
+
+Dummy gates that stayed in LVS
+   Dummies at the ends of the input-pair rows, sharing the end diffusion
+   strip, either stayed in the extracted netlist as devices with their gate on
+   VSS or put their gate capacitance on TAIL. Each dummy now stands on its own
+   diffusion with gate, source and drain on VSS, so LVS drops it as a shorted
+   dummy.
+
+Buried layer too close under a wide well (NBL.b)
+   Each ntap1 draws its own buried layer, and the DRC deck derives another under
+   a wide n-well. Where the well ended just past the PMOS actives, the two came
+   closer than NBL.b allows. The well now reaches 1.3 um past the actives, and
+   PMOS rows stacked on one another share one well and its ties.
+
+Systematic offset from the pair's placement
+   The first cross-quad read ABBA and BAAB, with routing that was not mirrored.
+   FN then sat on the end strips of one row and FP on those of the other, and
+   the extracted comparator had -10 mV of systematic offset at tt. One
+   femtofarad more on FN than on FP moves the offset by about 5.5 mV. The rows
+   now read AABB and BBAA and the whole cell is drawn as a mirror image, which
+   leaves 0.10 mV.
+
+Wiring energy of a channel-routed comparator
+   The first drawing, eight rows with routing channels between them and
+   21 x 51 um in all, spent 267 fJ a decision at tt against 83 fJ on the
+   schematic (comparator_energy on the extracted netlist). Every source and
+   drain strip rose to a channel track, the supplies ran on full-width tracks,
+   and tracks 0.56 um apart coupled heavily, which gave 139 fF of wiring,
+   nearly all of it on nodes that switch once a decision (CLKI 21.6 fF, LN and
+   LP 17.8 fF each, FN and FP 15.1 fF each, TAIL 12.2 fF). Moving the supplies
+   onto rails inside the rows only reached 229 fJ. The comparator is now drawn
+   by hand about its axis, with shared diffusions, shared poly columns for the
+   NMOS and PMOS of a gate and short Metal1 wiring: 35 fF of wiring, 13.6 x
+   21.4 um and 119 fJ.
+
+LN picking up capacitance from the PMOS row
+   With the LN crossing 0.34 um below the latch PMOS row, extraction gave LN
+   0.95 fF more than LP, mostly to VDDA through the well. Raising the PMOS row
+   to leave 1.14 um brought the difference to 0.04 fF.
+
+LN and LP side by side
+   As two parallel Metal2 tracks 0.41 um apart, the latch crossings coupled LN
+   to LP by 2.1 fF. Each crossing now runs in Metal2 on one side of the axis
+   and in Metal3 on the other, which cut LN and LP from 5.05 to 4.15 fF each
+   and the energy from 131 to 126.5 fJ.
+
+DEC and DECB on neighbouring levels
+   DEC and DECB swing against each other, so the 1.9 fF between them cost
+   about twice its value in energy. Another wiring level between them took the
+   energy from 139 to 131 fJ.
+
+Systematic offset from the crossing levels
+   With FN on the lower level at both the pair and the load crossings, CLKI
+   coupled 0.036 fF more onto FN than onto FP, and the extracted comparator had
+   +0.42 mV of offset. The energy bench decides at +1 mV, so that offset also
+   cost 2 to 5 fJ. FN now takes the upper level at the load crossing, which
+   leaves +0.015 mV.
+
+A planted fault that the new drawing hid
+   The redrawn script first wired the pair's drain strips by position, so the
+   planted quad-drain bug no longer changed the connectivity. Each drain strip
+   is now wired by its net, and LVS catches the bug again.

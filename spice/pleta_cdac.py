@@ -5,11 +5,22 @@ from pathlib import Path
 
 BITS = 10
 UNIT = "cap_cmim w=1.14u l=1.14u"
+ROW, ROW_OHMS = 16, 10
 MIN_N, MIN_P = 0.15, 0.3
 
 # bit cell widths at the MSB, scaled down with the bit weight
 SWITCH_N_MSB, SWITCH_P_MSB = 8.0, 16.0
 DRIVER_N_MSB, DRIVER_P_MSB = 1.0, 2.0
+
+# Without the row resistors, 1024 units each behind the kit's 55 mOhm hang on
+# one floating node, and ngspice loses charge from it at a rate set by the
+# time step. A held plate at 1.1 V fell 2 mV in 8 us with 10 ns steps and
+# 0.4 mV with 2 ns steps, and not at all as one large unit. In rows of 16
+# behind 10 Ohm the drift stays under 20 uV.
+ROWS = [
+    "* Units are strapped in rows of 16, and each row reaches TOP through its",
+    "* own via and strap, estimated at 10 Ohm.",
+]
 
 SIZING = [
     "* Bit switches are sized for sampling settling at ss_cold with VS at",
@@ -58,8 +69,15 @@ def enables():
     ]
 
 
-def units(name, plate, count):
-    return [f"XC{name}_{index} TOP {plate} {UNIT}" for index in range(count)]
+def unit_array():
+    plates = [(f"B{bit}", f"BP{bit}", 2 ** bit) for bit in reversed(range(BITS))] + [("D", "BPD", 1)]
+    units = [(name, plate, index) for name, plate, count in plates for index in range(count)]
+    lines = []
+    for first in range(0, len(units), ROW):
+        row = first // ROW
+        lines.append(f"RROW{row} TOP ROW{row} {ROW_OHMS}")
+        lines += [f"XC{name}_{index} ROW{row} {plate} {UNIT}" for name, plate, index in units[first:first + ROW]]
+    return lines
 
 
 def netlist():
@@ -90,10 +108,7 @@ def netlist():
         "XWD BPD VSS cparasitic c=1.15f",
     ]
 
-    lines += ["", "* unit array"]
-    for bit in reversed(range(BITS)):
-        lines += units(f"B{bit}", f"BP{bit}", 2 ** bit)
-    lines += units("D", "BPD", 1)
+    lines += ["", "* unit array"] + ROWS + unit_array()
 
     lines += ["", ".ends pleta_cdac", ""]
     return "\n".join(lines)

@@ -3,10 +3,15 @@
 .subckt pleta_testmux TOPP TOPN VINP VINN VCM CMPP CMPN TESTEN TESTEN_N VDDA VSS
 
 * top-plate paths, closed in normal operation
+* Both PMOS junctions sit on the plate and leak into it from the well when
+* the plate is held low at ff_hot, so the PMOS is only 0.3u wide. It is 0.2u
+* long because near threshold this kit's PMOS conducts about twice as well
+* at 0.2u as at 0.13u, which keeps the DAC settling at the comparator at
+* ss_cold.
 XTPN TOPP TESTEN_N CMPP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XTPP TOPP TESTEN CMPP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTPP TOPP TESTEN CMPP VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1
 XTNN TOPN TESTEN_N CMPN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XTNP TOPN TESTEN CMPN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTNP TOPN TESTEN CMPN VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1
 
 * Each pin path is an NMOS on TESTEN in series with a PMOS on TESTEN_N, so it
 * conducts only while TESTEN is high and TESTEN_N is low, and then both

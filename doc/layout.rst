@@ -1,0 +1,196 @@
+Comparator layout
+=================
+
+The comparator is drawn by layout/pleta_comparator.py with klayout.db and the
+kit's PCells (SG13_dev nmos, pmos, ptap1 and ntap1). The script reads the
+devices, their sizes and their nets from spice/pleta_comparator.spice each time
+it runs, so a resized device is picked up without an edit. The placement and
+the wiring are written by hand, in terms of the devices' strips and gates, and
+the script stops if the netlist lacks a device that it places, has one that it
+does not place, or no longer fits a diffusion it shares. ``make layout`` writes
+build/layout/pleta_comparator.gds, and ``make layout-picture`` draws
+doc/pleta_comparator_layout.png from it with layout/picture.py.
+
+.. image:: pleta_comparator_layout.png
+
+The cell is 13.56 um wide and 21.35 um tall. Almost every wired node of the
+comparator switches once a decision, and about 1.4 fJ comes with each
+femtofarad on them, so the drawing is kept compact: devices that share a node
+share a diffusion where they can, NMOS and PMOS gates that share a net share a
+poly column, and wires are of minimum width and run in Metal1 where they can.
+
+Floorplan
+---------
+
+The cell is drawn about the vertical axis x = 0. From the bottom up it holds:
+
+=======  =====  ===========================================================
+Row      Type   Devices
+=======  =====  ===========================================================
+bottom   NMOS   XMTAIL, turned upright on the axis, and a substrate tie
+0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with dummies
+1        NMOS   cross-quad, upper half, with dummies
+2        NMOS   XMLATP and XMLATN, XMINVPN and XMINVNN
+3        PMOS   XMRSTFP and XMRSTFN on the axis, XMLATPP and XMLATPN,
+                XMRSTLP with XMINVPP and XMRSTLN with XMINVNP, XMDETP and
+                XMDETN, a well tie at each end
+4        PMOS   XMLOADP and XMLOADN
+5        NMOS   XMHOLDN, XMDECN, SR latch NMOS, clock NAND with XMCKIN,
+                XMCKBN with XMCLR, substrate tie
+6        PMOS   XMHOLDP, XMDECP, SR latch PMOS, XMCKIP, clock NAND PMOS,
+                XMCKBP, well tie
+=======  =====  ===========================================================
+
+The latch NMOS and PMOS of each side share one poly column, so LP reaches the
+gates of XMLATN and XMLATPN with one contact, and likewise LN on the other side.
+The drain of XMLATN sits straight under that of XMLATPN. The inverters that
+follow the latch do the same, one column joining XMINVNN to XMINVNP. In the two
+logic rows every gate pair of the SR latch, the clock NAND and the inverters
+is one poly column through the gap between the rows, with its contact in the
+gap.
+
+These devices share a diffusion, in this order from left to right:
+
+==========  ==================  ===============================
+Diffusion   Devices             Strips
+==========  ==================  ===============================
+RESET_F     XMRSTFP, XMRSTFN    FP, VDDA, FN
+RESET_LN    XMRSTLN, XMINVNP    LN, VDDA, LNB
+RESET_LP    XMINVPP, XMRSTLP    LPB, VDDA, LP
+NOR_Q_N     XMQN1, XMQN2        VSS, Q, VSS
+NOR_Q_P     XMQP1, XMQP2        VDDA, QPS, Q
+NOR_QB_N    XMQBN2, XMQBN1      VSS, QB, VSS
+NOR_QB_P    XMQBP2, XMQBP1      QB, QBPS, VDDA
+NAND_N      XMCKNA, XMCKNB,     CLKIB, CKS, VSS, CLKI
+            XMCKIN
+NAND_P      XMCKPA, XMCKPB      VDDA, CLKIB, VDDA
+CLEAR_N     XMCKBN, XMCLR       CLKCB, VSS, DEC
+==========  ==================  ===============================
+
+Devices of one diffusion must keep the same width, length and bulk. If a
+resize breaks that, the script names the pair and stops.
+
+Input pair
+----------
+
+XMPAIRP (A) and XMPAIRN (B) are split into four parts each, of a quarter of the
+width and one finger. The lower row reads AABB and the upper row BBAA, so the
+pair is a common-centroid cross-quad. Each row shares one diffusion, with TAIL
+on the outer and middle strips and the drains (FN, FP) on the two strips
+between. A dummy gate of the same size stands at each end of both rows on its
+own diffusion, with gate, source and drain on VSS, so LVS drops it. A dummy
+sharing the end strip would either stay in LVS, with its gate on VSS, or put its
+gate capacitance on TAIL.
+
+Each drain strip runs to the level of its own net between the rows, where FN
+and FP cross on two Metal2 levels. A drain that comes down from the upper row
+steps outward before it drops, clear of the other net rising from the lower
+row, so both nets have one short and one long stub. The middle TAIL strips are
+joined in Metal1 on the axis, and the outer ones by a Metal2 bar across each
+row. The gates of each half row meet on a poly bar below the lower row and
+above the upper one. INP and INN leave the bars in Metal3 and cross below the
+tail device.
+
+XMTAIL stands upright under the axis, with TAIL facing the pair and its gate
+contacted on both sides, so CLKI reaches it on the axis in Metal3.
+
+Symmetry
+--------
+
+One femtofarad more on FN than on FP moves the offset by 5.5 mV
+(comparator_offset at tt on the schematic with a 1 fF cparasitic added on FN),
+and an unequal coupling from CLKI onto FN and FP kicks them apart when the
+evaluation starts. The right half (FN, LN, LNB, QB) and the left half (FP, LP,
+LPB, Q) are therefore drawn as mirror images, with each device and net
+exchanged for its partner. Where two partners cross, they must use different
+levels, and the levels are chosen so that the difference cancels:
+
+- Between the latch rows, LN and LP cross on two levels. Each crossing is in
+  Metal2 on one side of the axis and in Metal3 on the other, so LN and LP never
+  run side by side in one metal, and the two are still mirror images. A level
+  within about 1 um of the PMOS row and its well picks up more capacitance than
+  one further down (0.95 fF more on LN with 0.34 um to spare, none with
+  1.14 um), so the PMOS row stands 1.14 um above the upper level.
+- Above the loads, FN and FP cross to the opposite load gates. Both gate pads
+  sit on the upper level, so both nets have the same stubs. FN takes the upper
+  level there and the lower one between the pair rows. With FN on the lower
+  level at both places, CLKI coupled 0.036 fF more onto FN than onto FP and
+  the systematic offset was 0.42 mV.
+- CLKI, TAIL, the supplies and the well ties are symmetric about the axis as
+  far as the resets and the tail device reach. The loads reach the supply
+  outward only, so that no supply rail runs along the CLKI level.
+
+The logic in the top two rows is not symmetric. Its nets reach FN, FP, LN and
+LP only through the detectors and the inverters, which are.
+
+Ports
+-----
+
+Every port has a pin and a label on the metal of the top cell.
+
+=====  ======  ====================================================
+Port   Metal   Place
+=====  ======  ====================================================
+INP    Metal3  riser right of the cross-quad
+INN    Metal3  riser left of the cross-quad
+CLKC   Metal2  pad between the clock NAND and the CLKCB inverter
+Q      Metal2  drain of the SR latch PMOS, left of the axis
+QB     Metal2  drain of the SR latch PMOS, right of the axis
+VDDA   Metal3  riser at the right-hand well tie
+VSS    Metal3  riser at the left edge
+=====  ======  ====================================================
+
+Results
+-------
+
+The figures come from ``make layout`` and ``signoff run
+signoff/pleta_comparator.toml`` (SIGNOFF PASS) in a copy of this tree on
+2026-12-25, with the pair at w=6.8u l=0.5u ng=4. The energy and offset come
+from ``signoff sim`` runs on the same day of a configuration that includes
+signoff/pleta_comparator.toml and adds the comparator_energy and
+comparator_offset benches, so that they run on the extracted layout.
+
+====================================  =========================================
+Check                                 Result
+====================================  =========================================
+DRC, kit KLayout deck                 no violation
+LVS (Magic and netgen)                40 devices and 7 ports match
+Kit rules (``make kit-rules``)        no violation
+Cell                                  13.56 um x 21.35 um, 290 um2
+Wiring capacitance                    35.3 fF in all
+Planted fault (quad drain)            caught by LVS
+====================================  =========================================
+
+====================================  ==========  ==========  ==========
+Bench                                 tt          ss_cold     ff_hot
+====================================  ==========  ==========  ==========
+comparator_delay at +-1 mV            3.4 ns      5.6 ns      3.0 ns
+comparator_energy                     119 fJ      96 fJ       214 fJ
+====================================  ==========  ==========  ==========
+
+The energy row of the specification is judged at tt (at most 150 fJ). At
+ff_hot the schematic alone spends 169 fJ.
+
+The wiring capacitance per net, counted with its couplings, is 3.44 fF on FN
+and on FP (difference 0.003 fF), 4.13 fF on LN and 4.16 fF on LP (difference
+0.04 fF), 4.16 fF on CLKI, 3.82 fF on DEC, 3.08 fF on DECB and 2.75 fF on TAIL.
+The systematic offset is 0.015 mV (comparator_offset at tt on the extracted
+netlist, no mismatch). Two mismatch samples gave -0.28 mV and 4.61 mV.
+
+The energy bench decides at +1 mV, so its figure also follows the systematic
+offset, because a decision at a smaller net input takes longer. While the
+layout was being drawn, a version with 0.83 mV of offset against the input
+spent 124 fJ at tt, and one with 0.04 mV on nearly the same wiring spent
+119 fJ. An energy figure is therefore only worth comparing with the offset
+beside it.
+
+Against the schematic, which carries no wire load, the drawn comparator
+compares as follows:
+
+==============================  ==========  ==========
+Bench at the corner             Schematic   Extracted
+==============================  ==========  ==========
+comparator_delay, tt            2.5 ns      3.4 ns
+comparator_delay, ss_cold       4.0 ns      5.6 ns
+comparator_energy, tt           83 fJ       119 fJ
+==============================  ==========  ==========

@@ -71,10 +71,16 @@ building it in [doc/failures.rst](doc/failures.rst).
 
 ## Use
 
-    make          # builds the co-simulated logic and converts the eight DC levels at typical
-    make test     # unit tests of the measurements, the logic testbench and signoff run
+    make          # Python environment, logic, comparator layout, then the eight DC levels at typical
+    make test     # unit tests, our kit-rule check of the comparator layout, signoff run of both configurations
 
-`make test` is what CI runs (`.ci/run` installs the Python packages first).
+Both commands set themselves up. The Python packages of requirements.txt go
+into a virtual environment under build/venv, made from the kit's Python
+(`$PYTHON_EXE`) so that klayout.db is there too. `.ci/run` installs the system
+packages and then runs `make test`. Recorded runs that are too long for CI
+have their own targets (`make record-crossings`, `record-energy-split`,
+`record-offset-cm`, `record-offset-split`, `record-sine`, `record-ends`), and
+their results are written up in doc/.
 
 ## Tools
 
@@ -83,8 +89,9 @@ building it in [doc/failures.rst](doc/failures.rst).
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with XSPICE and d_cosim | every bench, with the kit's PSP models through OSDI |
 | Icarus Verilog 13 | the SAR logic, in its testbench and inside ngspice through d_cosim |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models and standard cells |
-| Python 3 with numpy, scipy and pytest | the measurements in `pleta/` and their tests |
+| KLayout with its Python module | the comparator layout script and our kit-rule check |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, PCells, DRC deck and standard cells |
+| Python 3 with numpy, scipy and pytest | the measurements in `pleta/` and their tests, in build/venv |
 
 ## Layout of the repository
 
@@ -92,10 +99,12 @@ building it in [doc/failures.rst](doc/failures.rst).
 |---|---|
 | spice/ | one subcircuit a file: comparator, sampler, DAC array (written by pleta_cdac.py), top switches, VCM, test multiplexer, the logic's d_cosim wrapper and the top level |
 | rtl/ | the SAR conversion control in SystemVerilog, and its d_cosim wrapper |
+| layout/ | the comparator layout script (klayout.db and the kit's PCells) and its picture |
 | benches/ | plain ngspice decks, one a figure, and the test-mode template |
-| pleta/ | measurements in Python, run after the decks |
+| pleta/ | measurements in Python, run after the decks, and our check of two kit rules (LU.b, wide-metal spacing) |
+| records/ | configurations of the recorded runs outside CI |
 | tests/ | pytest tests of the measurements, the logic testbench, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the converter, and the drawn comparator alone), the locked limits and the pending list |
 | doc/ | the design, the review of the plan and the design failures met so far |
 
 ## Run times
