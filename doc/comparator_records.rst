@@ -161,7 +161,7 @@ Input pair         XMPAIRP, XMPAIRN       3.00            0.17            3.00
 Latch NMOS         XMLATN, XMLATP         1.12            0.12            1.13
 Latch PMOS         XMLATPN, XMLATPP       0.17            0.02            0.17
 Loads              XMLOADN, XMLOADP       0.07            0.01            0.07
-Rest               tail, resets,          0.06            0.02            0.07
+Rest               tail, resets,          0.06            0.02            0.06
                    detectors, inverters
 All                                                                       3.22
 =================  =====================  ==============  ==============  ===========
@@ -175,7 +175,10 @@ offset. The latch NMOS, at 0.10 mV of offset for each mV of their threshold,
 add 1.1 mV, and the loads at 0.30 um2 add under 0.1 mV, well below the review's
 3 to 4 mV for minimum-size devices.
 
-The split part of this run (2026-12-25, 15:24 to 15:46) still folded the width
-and length draws into the current factor's sigma. The table gives its measured
-shifts scaled as the bench now scales them, with the current factor alone,
-which lowers the factor column and changes the total from 3.23 to 3.22 mV.
+The table comes from the split part of this target, run on its own on
+2026-12-25 from 17:16 to 17:38 (signoff sim records/comparator.toml
+comparator_offset_split --schematic --corner tt), with a nominal offset of
+-0.007 mV. The 30-sample sigma is the one of the same day's offset run in
+that target. On the drawn comparator the 30 samples of
+comparator_offset in the CI run of commit f6dafd6 give 3.05 mV, close to the
+split's 3.2 mV.

@@ -7,8 +7,10 @@ calculation. A second reading of the plan added the cases S1 and S2. Each row
 gives the failing case, how much it matters, the fix now in the design, and the
 bench or run that covers it. Where no bench covers a row yet, the row says so
 and names the part that will. The measured figures in the table come from the
-schematic, in the run named in the README's results (``make test`` in a clean
-clone of commit e5f7e33).
+schematic, in the run named in the README's results of that time (``make
+test`` in a clean clone of commit e5f7e33). Rows 4, 7 and 11 name the recorded
+runs made since, and row S1 gives the figures of the CI run of commit f6dafd6,
+with the drawn comparator.
 
 .. list-table::
    :header-rows: 1
@@ -127,8 +129,8 @@ clone of commit e5f7e33).
      - threatens dc_levels at the corners of the range
      - The test path is a T-switch whose middle node is held at VCM while off,
        and the top switch's NMOS is two stacked devices. After three recorded
-       attempts (doc/failures.rst) the held-code droop is 0.2496 LSB at ff_hot,
-       within its 0.25 LSB budget, and 0.574 LSB at ff_hot and 1.08 V, listed
+       attempts (doc/failures.rst) the held-code droop is 0.217 LSB at ff_hot,
+       within its 0.25 LSB budget, and 0.538 LSB at ff_hot and 1.08 V, listed
        as unmet. Over a real conversion the plates return to VCM after the
        first decisions, and the codes near both ends of full scale there are
        within 1 LSB.
@@ -169,16 +171,16 @@ comparator's waveforms at tt. Its five findings, with what was done:
        made smaller and the wire loads left out, which gives 83 fJ on the
        schematic. The layout was redrawn compactly after the first drawing
        spent 267 fJ (doc/failures.rst). The extracted comparator spends
-       ENERGY_TT fJ at tt.
-     - comparator_energy on the extracted comparator in CI_RUN, and
+       118.6 fJ at tt.
+     - comparator_energy on the extracted comparator in the CI run of commit f6dafd6, and
        ``make record-energy-split``
    * - R2
      - The sampling bench loaded CMPP and CMPN with 20 fF, which leaves the
        input pair's gate current out of the droop.
      - hides part of the droop
      - The bench loads them with the comparator, held in reset, and prints its
-       input current: 54 pA at ff_hot on the schematic, 37 pA extracted, out of
-       the gate into a low plate.
+       input current: 54 pA at ff_hot with the schematic comparator and 37 pA
+       with the extracted one, out of the gate into a low plate.
      - sampling (cmp_input_na) at every corner
    * - R3
      - Top-plate droop of 0.82 LSB at ff_hot and 1.48 LSB at ff_hot and 1.08 V
@@ -187,16 +189,16 @@ comparator's waveforms at tt. Its five findings, with what was done:
      - Three attempts, each recorded in doc/failures.rst: DAC units strapped in
        rows behind 10 Ohm (a charge loss in ngspice), a smaller top switch of
        0.2u stacks, and a smaller multiplexer PMOS. top_plate_droop is met
-       (DROOP_FF LSB at ff_hot). top_plate_droop_low_supply (DROOP_LOW LSB) is
+       (0.217 LSB at ff_hot). top_plate_droop_low_supply (0.538 LSB) is
        out of reach by sizing and listed as unmet with its analysis.
      - sampling, and the row dc_ends_low_supply, codes near both ends of full
-       scale at ff_hot and 1.08 V (ENDS_LOW LSB)
+       scale at ff_hot and 1.08 V (1 LSB)
    * - R4
      - ``make`` and ``make test`` needed Python packages installed by hand.
      - costs set-up time on a fresh machine
      - The Makefile makes a virtual environment under build/venv from the
        kit's Python, with the packages of requirements.txt.
-     - CI_RUN, with an empty HOME
+     - The CI run of commit f6dafd6, on a clean clone with an empty HOME
    * - R5
      - The whole-converter decks take 4 to 6 minutes each, and the drawn
        comparator and new rows add runs.
@@ -204,4 +206,4 @@ comparator's waveforms at tt. Its five findings, with what was done:
      - Row benches that only record, such as the coherent sine and the offset
        sweeps, run outside CI as make targets. Rows at a single corner stay at
        that corner.
-     - the run times of CI_RUN in the README (CI_TIME in all)
+     - the run times of the CI run of commit f6dafd6 in the README (16 minutes 40 seconds in all)

@@ -47,6 +47,11 @@ Stall on FN at ss_cold
    5 fF, closer to what routing the pair's drains will add, and the runs at
    every corner and sample have passed since. The extra capacitance costs about 5 fJ
    a decision (140 fJ) and lowers the noise estimate from 0.59 to 0.43 LSB.
+   The wire loads are gone now that the comparator is drawn. Without them
+   dc_levels at ss_cold converted on the schematic comparator (one run and
+   three mismatch samples), and with the drawn comparator, whose FN and FP
+   carry 3.4 fF of wiring each, every bench at every corner and sample of the
+   CI run of commit f6dafd6 ran without a stall.
 
 Logic in ngspice
 ----------------
@@ -119,7 +124,9 @@ Well junctions of the multiplexer PMOS
    Both diffusions of the top-plate PMOS of the test multiplexer sit on the
    plate, and their n-well junctions put 31 to 35 pA into a low plate at
    ff_hot. The third attempt halved it to 0.3u/0.2u, which gives 0.2496 LSB at
-   ff_hot (met, with no margin) and 0.574 LSB at ff_hot and 1.08 V (unmet). At
+   ff_hot (met, with no margin) and 0.574 LSB at ff_hot and 1.08 V (unmet),
+   with the schematic comparator as load. With the drawn comparator the CI run
+   of commit f6dafd6 gives 0.217 and 0.538 LSB. At
    0.3u/0.13u it leaked the same but the DAC error at ss_cold rose to
    0.112 LSB, and 0.3u/0.3u gave 0.259 LSB of droop. Sizing cannot reach the
    low-supply row: without any top-switch leakage the other devices still put

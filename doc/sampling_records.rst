@@ -11,7 +11,11 @@ have almost no reverse bias.
 Every run below was made outside CI on 2026-12-25 from the schematics, with the
 comparator netlist of that day's working tree. Commands are given from the
 root of the repository. A run in a scratch copy means a copy of the tree with
-the committed blocks and the changes named, and the new sampling bench.
+the committed blocks and the changes named, and the new sampling bench. These
+runs load the plates with the schematic comparator. Since the drawn comparator
+went into the converter, the CI run of commit f6dafd6 gives a droop of
+0.217 LSB at ff_hot and 0.538 LSB there at 1.08 V, and 37 pA of comparator
+input current at ff_hot (README).
 
 Sampling bench with the comparator as load
 ------------------------------------------

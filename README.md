@@ -23,51 +23,67 @@ dynamic comparator with a source-driven latch reads the top plates once a bit.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet).
-All of them were made by one run of `make test` (pytest, then
-`signoff run signoff/pleta.toml`) in a clean clone of commit e5f7e33, on
-2026-12-25, with CI's settings (an empty HOME and CI=true). Its circuits,
-benches and configuration are the ones in this tree. An earlier run on
-03410f5 gave the same figures. The run ended SIGNOFF OPEN, with every failure on the
-pending list.
+The comparator is drawn (layout/pleta_comparator.py, 13.56 x 21.35 um) and
+every bench of signoff/pleta.toml runs its extracted netlist (Magic, wiring
+capacitance only), with the other blocks from their schematics. All figures
+below come from one run of `.ci/run`, which runs `make test`, in a clean clone
+of commit f6dafd6 on 2026-12-25 with CI's settings (an empty HOME and CI=true).
+It took 16 minutes 40 seconds on 8 cores and exited 0. signoff/pleta.toml
+ended SIGNOFF OPEN, 20 of 30 spec items passed and every failure on the pending
+list, and signoff/pleta_comparator.toml ended SIGNOFF PASS. In the Source
+column, "extracted" means the drawn comparator, alone or inside the converter
+with the other blocks from their schematics. signoff's values.csv labels every
+row "schematic" in its netlist column, but each run's cells.spice holds the
+comparator as extracted by Magic.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| dc_levels: eight levels, error after the mid-code offset | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | schematic |
-| function_typical | at most 2 LSB | 0 LSB | tt | schematic |
-| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.195 mV worst | tt, ss_cold, ff_hot, 3 samples each | schematic |
-| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.76 uW | tt | schematic |
-| decision_time at 1 mV | at most 100 ns | 8.3 ns (0 C), 7.4 ns (105 C) | ss_cold | schematic |
-| comparator_energy | at most 150 fJ | 140 fJ | tt | schematic |
-| offset_sigma | at most 6 mV | 2.31 mV | tt, 30 samples | schematic |
-| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.43 LSB, unmet | tt at 105 C | schematic |
+| dc_levels: eight levels, error after the mid-code offset | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted |
+| function_typical | at most 2 LSB | 0 LSB | tt | extracted |
+| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.41 mV worst | tt, ss_cold, ff_hot, 3 samples each | extracted |
+| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.75 uW | tt | extracted |
+| decision_time at 1 mV | at most 100 ns | 5.62 ns (0 C), 6.19 ns (105 C) | ss_cold | extracted |
+| comparator_energy | at most 150 fJ | 118.6 fJ | tt | extracted |
+| offset_sigma | at most 6 mV | 3.05 mV | tt, 30 samples | extracted |
+| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.51 LSB, unmet | tt at 105 C | extracted |
 | logic_power (stretch, no limit) | | not measured | | needs the flow's gate netlist |
 | model_match, sndr, sndr_stretch | | not built | | the model comes later |
 | logic_bench, logic_reset, flow rows | | not built | | the bench and the flow come later |
 
-The project's own rows, from the design review and from the crossings of the
-ranges, came out of the same run:
+The project's own rows came out of the same run:
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| dc_levels_low_supply | at most 2 LSB | 0 LSB | ff_hot at 1.08 V |
-| comparator_single_evaluation (evaluations a CLKC pulse at 1 mV, 10 mV, 0.5 V) | exactly 1 | 1 | tt, ss_cold, ff_hot |
-| comparator_polarity (wrong decisions at +-1 mV and +-0.2 mV) | 0 | 0 | ss_cold at 0 and 105 C |
-| comparator_memory | at most 0.1 mV | 0.007 mV | tt |
-| testmode_change_codes (+0.3 V, TEST raised in cycle 2) | at most 1 LSB | 0 LSB (665 each time) | tt |
-| testmode_change_span (TESTEN high) | 12 cycles | 12 cycles | tt |
-| sampling_settling (full-scale step, 1.25 us of tracking) | at most 0.25 LSB | 0.0007 LSB | tt, ss_cold, ff_hot |
-| dac_transfer | at most 0.25 LSB | 0.023 LSB | tt, ss_cold, ff_hot |
-| top_plate_droop (first trial code held for 8 us) | at most 0.25 LSB | 0.24 (tt), 0.04 (ss_cold), 0.82 LSB (ff_hot), unmet | tt, ss_cold, ff_hot |
-| top_plate_droop_low_supply | at most 0.25 LSB | 1.48 LSB, unmet | ff_hot at 1.08 V |
-| logic_cosim (the co-simulated logic against its cycle table) | 0 errors | 0 | tt, ss_cold, ff_hot |
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| dc_levels_low_supply | at most 2 LSB | 0 LSB | ff_hot at 1.08 V | extracted |
+| dc_ends_low_supply (0 V, +-0.96 V, +-0.99 V) | at most 2 LSB | 1 LSB (codes 511, 1002, 19, 1018, 4) | ff_hot at 1.08 V | extracted |
+| dc_levels_mismatch | at most 2 LSB | 0 LSB | tt, 3 samples | extracted |
+| comparator_single_evaluation (evaluations a CLKC pulse at 1 mV, 10 mV, 0.5 V) | exactly 1 | 1 | tt, ss_cold, ff_hot | extracted |
+| comparator_polarity (wrong decisions at +-1 mV and +-0.2 mV) | 0 | 0 | ss_cold at 0 and 105 C | extracted |
+| comparator_memory | at most 0.1 mV | 0 mV (equal trips) | tt | extracted |
+| testmode_change_codes (+0.3 V, TEST raised in cycle 2) | at most 1 LSB | 0 LSB | tt | extracted |
+| testmode_change_span (TESTEN high) | 12 cycles | 12 cycles | tt | extracted |
+| sampling_settling (full-scale step, 1.25 us of tracking) | at most 0.25 LSB | 0.018 LSB worst | tt, ss_cold, ff_hot | extracted comparator as load |
+| dac_transfer | at most 0.25 LSB | 0.020 LSB worst | tt, ss_cold, ff_hot | extracted comparator as load |
+| top_plate_droop (first trial code held for 8 us) | at most 0.25 LSB | 0.034 (tt), 0.010 (ss_cold), 0.217 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted comparator as load |
+| top_plate_droop_low_supply | at most 0.25 LSB | 0.538 LSB, unmet | ff_hot at 1.08 V | extracted comparator as load |
+| logic_cosim (the co-simulated logic against its cycle table) | 0 errors | 0 | tt, ss_cold, ff_hot | extracted |
+| comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 3.0 to 5.6 ns | tt, ss_cold, ff_hot | extracted |
 
-The planted fault (tests/faults/) makes comparator_energy fail, as it must.
-Open items, with their best figures and reasons, are listed in
+The drawn comparator alone (signoff/pleta_comparator.toml) has no DRC error in
+the kit's deck, matches its schematic in LVS (40 devices, 7 ports), covers
+289.5 um2 and carries 35.3 fF of wiring. Our own check of LU.b and the
+wide-metal spacing (`make kit-rules`) finds no violation in it. Both planted
+faults (tests/faults/) are caught: the decided latch cleared on the wrong clock
+phase makes comparator_energy fail, and a wrong drain on the input quad makes
+LVS fail. Open items, with their best figures and reasons, are listed in
 [signoff/pending](signoff/pending), which `make test` prints at the end. The
-design is described in [doc/design.rst](doc/design.rst), the review of the plan
-in [doc/design_review.rst](doc/design_review.rst), and the failures met while
-building it in [doc/failures.rst](doc/failures.rst).
+design is described in [doc/design.rst](doc/design.rst) and the layout in
+[doc/layout.rst](doc/layout.rst). The review of the plan and of the first cut
+is in [doc/design_review.rst](doc/design_review.rst), the failures met while
+building it in [doc/failures.rst](doc/failures.rst), and the recorded runs in
+[doc/comparator_records.rst](doc/comparator_records.rst),
+[doc/sampling_records.rst](doc/sampling_records.rst) and
+[doc/corner_crossings.rst](doc/corner_crossings.rst).
 
 ## Use
 
@@ -109,22 +125,29 @@ their results are written up in doc/.
 
 ## Run times
 
-The whole of `make test` took 14 minutes 39 seconds on 8 cores in the run
-above. signoff runs the benches in parallel, so each figure below is the wall
-time of one ngspice run on one thread while the other cores were busy.
+The whole of `make test` took 16 minutes 40 seconds on 8 cores in the run
+above (Python environment, pytest, the layout and our kit-rule check in under
+a minute, signoff/pleta.toml 15 minutes for its benches and 69 seconds for
+its planted fault, signoff/pleta_comparator.toml under a minute). signoff runs
+the benches in parallel, so each figure below is the wall time of one ngspice
+run on one thread while the other cores were busy. One more single-thread
+simulation outside CI (the offset split record) shared the machine during the
+whole run. Longest first:
 
-| Bench | Simulated | Time a run |
+| Bench | Runs | Time a run |
 |---|---|---|
-| dc_levels (nine conversions) | 92 us | 4.1 to 6.1 minutes |
-| power (five conversions) | 51 us | 3.4 minutes |
-| testmode_change | 42 us | 2.2 minutes |
-| testmode (both decks, one sample) | 25 us each | 1.5 to 1.7 minutes |
-| comparator_offset (one sample) | | 0.9 to 1.4 minutes |
-| comparator_memory | | 2.3 minutes |
-| sampling | 43 us | 0.4 to 0.6 minutes |
+| dc_levels (nine conversions, 92 us) | 7 | 4.0 to 5.2 minutes |
+| comparator_memory | 1 | 3.1 minutes |
+| power (five conversions, 51 us) | 1 | 2.8 minutes |
+| dc_ends (five conversions) | 1 | 2.5 minutes |
+| testmode_change (42 us) | 1 | 2.4 minutes |
+| testmode (both decks, one sample) | 9 | 1.5 to 1.7 minutes |
+| comparator_offset (one sample) | 30 | 1.2 to 1.5 minutes |
+| comparator_energy | 3 | 1.4 minutes |
+| sampling (43 us) | 4 | 0.4 to 0.5 minutes |
+| comparator_noise | 1 | 0.3 minutes |
+| comparator_delay (one run a temperature) | 2 | 0.2 to 0.3 minutes |
+| logic_smoke | 3 | 0.2 minutes |
 
-The plan asks for every whole-converter run to stay under 5 minutes on one
-thread. dc_levels at tt (6.1 minutes) and ss_cold (6.0 minutes) are over that
-under full load. A looser tolerance (reltol=1e-3) halved the time, but stalled
-at ss_cold with a timestep too small on the comparator's FN node
-(doc/failures.rst), so every deck runs at reltol=1e-4.
+Every whole-converter run now stays under the plan's 5 minutes on one thread
+except the longest dc_levels run, at 5.2 minutes under full load.
