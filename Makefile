@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac convert test pytest logic kit-rules record-crossings signoff pending clean
+.PHONY: all venv rtl cdac layout layout-picture convert test pytest logic kit-rules signoff pending clean
 
 all: venv rtl convert
 
@@ -34,6 +34,16 @@ build/rtl/pleta_sar_cosim.vvp: rtl/pleta_sar_cosim.sv rtl/pleta_sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pleta_sar_cosim -o $@ $^
 
+# Comparator layout. The script runs every time because it reads the comparator
+# netlist, which may be resized.
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/pleta_comparator.py
+
+layout-picture: layout
+	$(KLAYOUT_ENV) klayout -zz -rd gds=build/layout/pleta_comparator.gds -rd png=doc/pleta_comparator_layout.png -r layout/picture.py
+
 # unit array, typed out by its script
 cdac: venv
 	$(PYTHON) spice/pleta_cdac.py
@@ -52,21 +62,12 @@ logic: rtl
 kit-rules: venv layout
 	$(PYTHON) -m pleta.kit_rules build/layout/pleta_comparator.gds --cell pleta_comparator
 
-signoff: venv rtl
+# Both configurations judge the GDS, which signoff does not build.
+signoff: venv rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
-
-# passives against transistors, each block's shortest bench; outside CI
-CROSSINGS := ss_cold_fast_passives ff_hot_slow_passives
-record-crossings: venv rtl
-	@for corner in $(CROSSINGS); do \
-	  for bench in comparator_delay comparator_energy sampling dc_levels; do \
-	    $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
-	      --out build/records/crossings/$$corner-$$bench; \
-	  done; \
-	done
 
 test: pytest kit-rules signoff
 	@$(MAKE) --no-print-directory pending
@@ -74,26 +75,22 @@ test: pytest kit-rules signoff
 clean:
 	rm -rf build
 
-# layout
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-.PHONY: layout layout-picture
+# Recorded runs, outside CI, each into its folder under build/records/
+.PHONY: record-crossings record-energy-split record-energy-split-extracted record-offset-cm record-offset-split \
+  record-sine record-ends
 
-# The script runs every time because it reads the comparator netlist, which may be resized.
-layout:
-	$(KLAYOUT_ENV) klayout -zz -r layout/pleta_comparator.py
+# passives against transistors, each block's shortest bench
+CROSSINGS := ss_cold_fast_passives ff_hot_slow_passives
+record-crossings: venv rtl layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in comparator_delay comparator_energy sampling dc_levels; do \
+	    $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	      --out build/records/crossings/$$corner-$$bench; \
+	  done; \
+	done
 
-layout-picture: layout
-	$(KLAYOUT_ENV) klayout -zz -rd gds=build/layout/pleta_comparator.gds -rd png=doc/pleta_comparator_layout.png -r layout/picture.py
-
-# signoff/pleta_comparator.toml judges the GDS, which signoff does not build
-signoff: layout
-# end layout
-
-# comparator records
-# Recorded comparator runs, outside CI, each into build/records/comparator/
-# They run on the schematic, except the extracted energy split.
+# comparator records, on the schematic except the extracted energy split
 COMPARATOR_RECORDS ?= build/records/comparator
-.PHONY: record-energy-split record-energy-split-extracted record-offset-cm record-offset-split
 
 # charge per device group over four decisions at tt, under a minute
 record-energy-split: venv
@@ -115,19 +112,15 @@ record-offset-split: venv
 	  --out $(COMPARATOR_RECORDS)/offset-split
 	$(SIGNOFF) sim signoff/pleta.toml comparator_offset --schematic --corner tt --samples 30 -j 2 \
 	  --out $(COMPARATOR_RECORDS)/offset-sigma
-# end comparator records
 
-# sampling records
-# Recorded sampling-path runs, outside CI, each into build/records/sampling/
+# sampling-path records
 SAMPLING_RECORDS := build/records/sampling
-.PHONY: record-sine record-ends
 
 # coherent sine through sampler and DAC, about 4 minutes a corner
-record-sine: venv
+record-sine: venv layout
 	$(SIGNOFF) sim records/sampling.toml sampler_sine --corner tt,ss_cold -j 2 --out $(SAMPLING_RECORDS)/sine
 
 # codes near both ends of full scale, about 3 minutes a run
-record-ends: venv rtl
+record-ends: venv rtl layout
 	$(SIGNOFF) sim records/sampling.toml dc_ends --corner ff_hot --at vdd=1.08 --samples 0 --out $(SAMPLING_RECORDS)/ends-ff_hot-1.08
 	$(SIGNOFF) sim records/sampling.toml dc_ends --corner tt --at vdd=1.2 --samples 0 --out $(SAMPLING_RECORDS)/ends-tt
-# end sampling records

@@ -8,8 +8,9 @@ first and set the sampling instant, the bottom plates are then driven from VREF
 or VSS by the trial code, and the comparator reads the two top plates once a
 bit. This note describes the blocks as built and where they depart from the
 plan. Its figures come from single-bench runs of the schematic with
-``signoff sim`` while the blocks were designed, unless a row of the README's
-results table is named. The sign-off figures are in the README.
+``signoff sim`` while the blocks were designed, unless a run is named. The
+comparator is drawn (doc/layout.rst), and the sign-off figures, with its
+extracted netlist in every bench, are in the README.
 
 Conversion
 ----------
@@ -40,8 +41,9 @@ The plan sized the tail from a pair in weak inversion at 0.54 V at ss_cold. In
 sg13_lv the threshold there is about 0.35 V, so the pair would draw some 90 uA
 and never limit the current. A narrow, long tail (0.15/1) in triode sets the
 current instead, 10 to 12 uA at every corner, so T_OD = 2 V_TN C_L / I_T of
-section 3.2 is set by the tail. The measured T_OD (to LN 0.1 V below VDDA at
-1 mV) is 2.2 ns at ss_cold and 0 C, and T_LATCH is 6.5 ns.
+section 3.2 is set by the tail. The drawn comparator decides at 1 mV in
+5.6 ns at ss_cold and 0 C and 6.2 ns at 105 C (decision_time in the CI run of
+commit f6dafd6, extracted).
 
 Once a latch output has fallen far enough, a decided latch stops the internal
 clock until CLKC falls, so the comparator evaluates exactly once a CLKC pulse

@@ -6,11 +6,10 @@ and worked from the requirements and the plan alone, by reading and hand
 calculation. A second reading of the plan added the cases S1 and S2. Each row
 gives the failing case, how much it matters, the fix now in the design, and the
 bench or run that covers it. Where no bench covers a row yet, the row says so
-and names the part that will. The measured figures in the table come from the
-schematic, in the run named in the README's results of that time (``make
-test`` in a clean clone of commit e5f7e33). Rows 4, 7 and 11 name the recorded
-runs made since, and row S1 gives the figures of the CI run of commit f6dafd6,
-with the drawn comparator.
+and names the part that will. The figures of the failing cases come from schematic runs made while the
+blocks were designed. The figures of the fixes in rows 6, 9 and S1 come from
+the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
+7 and 11 name their recorded runs.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +73,8 @@ with the drawn comparator.
      - Input pair W/L of 13.6 at 3.4 um2. The premise does not hold in this
        kit: V_TN is about 0.35 V at ss_cold, so the pair is in moderate to
        strong inversion at 0.54 V and would draw some 90 uA. A narrow long tail
-       in triode sets 10 to 12 uA instead, and the decision at 1 mV takes about
-       8 ns at ss_cold.
+       in triode sets 10 to 12 uA instead, and the drawn comparator decides at
+       1 mV in 5.6 to 6.2 ns at ss_cold (CI run of commit f6dafd6).
      - comparator_delay at ss_cold, 0 and 105 C
    * - 7
      - Minimum-size latch NMOS and FN/FP loads add 3 to 4 mV of offset after the
@@ -102,9 +101,10 @@ with the drawn comparator.
        probed nodes are saved, gear integration, a 20 ns step limit in quiet
        stretches, and the test-mode search steps once a cycle inside one
        transient. The DAC's bit drivers share one enable pair an array.
-     - the run times in the README. A 90 us converter run takes about 6
-       minutes on one thread at reltol=1e-4, over the 5 minute target; a
-       looser tolerance stalled at ss_cold.
+     - the run times in the README. In the CI run of commit f6dafd6 a 90 us
+       converter run took 4.0 to 5.2 minutes on one thread at reltol=1e-4 under
+       full load, at or just over the 5 minute target. A looser tolerance
+       stalled at ss_cold.
    * - 10
      - The SNDR budget used the MSB DNL sigma and 0.6 mV of noise, which add to
        56.4 dB rather than 58 dB.

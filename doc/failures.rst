@@ -4,7 +4,9 @@ Design failures
 Each entry is a failure met while building PLETA, with its cause and the fix.
 The figures come from single-bench runs with ``signoff sim`` or from reduced
 scratch decks made from the same netlists, at the corner named, on the
-schematic unless the extracted comparator is named.
+schematic unless the extracted comparator is named. The entries on the
+comparator layout come from ``make layout`` and ``signoff sim`` on the
+extracted netlist of each version of the drawing, on 2026-12-25.
 
 Whole converter
 ---------------
@@ -318,3 +320,25 @@ A planted fault that the new drawing hid
    The redrawn script first wired the pair's drain strips by position, so the
    planted quad-drain bug no longer changed the connectivity. Each drain strip
    is now wired by its net, and LVS catches the bug again.
+
+A planted fault that the drawing no longer carried
+   The planted fault that clears the decided latch on CLKC patched only the
+   schematic. Once the converter benches ran the extracted comparator, the
+   patched line no longer reached them, and the row would have failed only
+   because the schematic and the GDS no longer matched in LVS. The patch now
+   changes the layout script too, so that the gate of XMCLR is drawn on CLKC,
+   and the fault rebuilds the layout before the benches run. With the patch
+   applied in a scratch copy, the extracted comparator evaluated up to 1000
+   times a CLKC pulse and spent 15.8 pJ at tt (comparator_energy).
+
+Open nets drawn for a size the script was not drawn for
+   While a fault was chosen, the cross-coupled loads were given l=0.2u in a
+   scratch copy. The layout script drew them without an error, but the gate
+   connections no longer reached the shorter devices, and LVS found FN and FP
+   open (24 nets in the layout against 22). A tail ten times wider gave a
+   drawing whose extracted nets no longer matched either. The script places
+   the small devices by hand and checks only the devices that share a
+   diffusion, so a resize far from the drawn sizes must be followed by a look
+   at the drawing. LVS in signoff/pleta_comparator.toml fails on such a
+   drawing, and so does every comparator row of signoff/pleta.toml, whose
+   extraction no longer matches the schematic.

@@ -154,10 +154,7 @@ def check_wide_spacing(layout, cell, rule):
 
     violations = []
     for pair in pairs.each():
-        on_wide = any(not (kdb.Edges([edge]) & wide_edges).is_empty()
-                      and (kdb.Edges([edge]) & wide_edges).length() >= run
-                      for edge in (pair.first, pair.second))
-        if on_wide:
+        if any((kdb.Edges([edge]) & wide_edges).length() >= run for edge in (pair.first, pair.second)):
             box = pair.bbox()
             violations.append(Violation(rule.name, box.center().x * dbu, box.center().y * dbu,
                                         pair.distance() * dbu))

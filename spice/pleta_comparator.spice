@@ -19,8 +19,8 @@ XMRSTFN FN CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMRSTFP FP CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * Source-driven latch
-* T_OD = 2 V_TN C_L / I_T, to LN 0.1 V below VDDA at 1 mV: 2.2 ns at ss 0 C,
-* 2.4 ns at ss 105 C, 1.3 ns at tt. T_LATCH to Q: 6.5, 4.4 and 2.6 ns.
+* T_OD = 2 V_TN C_L / I_T with the tail current. Drawn, it decides at 1 mV in
+* 5.6 ns at ss 0 C, 6.2 ns at ss 105 C and 3.4 ns at tt, CLKC to Q.
 * Latch NMOS at 0.25 um2 so that their offset over the preamp gain stays small
 XMLATN LN LP FN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMLATP LP LN FP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1

@@ -110,8 +110,15 @@ def test_missing_gds_fails(tmp_path):
     assert kit_rules.main([str(tmp_path / "absent.gds")]) == 2
 
 
-def test_garbled_gds_fails():
-    assert kit_rules.main(["tests/cases/garbled.gds"]) == 2
+def test_garbled_gds_fails(tmp_path):
+    cut = tmp_path / "cut.gds"
+    whole = lu_near(tmp_path).read_bytes()
+    cut.write_bytes(whole[:len(whole) // 2])
+    assert kit_rules.main([str(cut)]) == 2
+
+    text = tmp_path / "text.gds"
+    text.write_text("GDSII stream cut short by a failed copy\n")
+    assert kit_rules.main([str(text)]) == 2
 
 
 def test_empty_cell_fails(tmp_path):
