@@ -34,7 +34,11 @@ list, and signoff/pleta_comparator.toml ended SIGNOFF PASS. In the Source
 column, "extracted" means the drawn comparator, alone or inside the converter
 with the other blocks from their schematics. signoff's values.csv labels every
 row "schematic" in its netlist column, but each run's cells.spice holds the
-comparator as extracted by Magic.
+comparator as extracted by Magic. A second run of `.ci/run` in a clean clone of
+commit f3a9903, which changes a test, the form of the kit-rule code, the
+Makefile's order and comments but no
+circuit or bench, gave every figure of both configurations unchanged, with the
+same verdicts, in 13 minutes 55 seconds on an otherwise idle machine.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
