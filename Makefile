@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac layout layout-picture convert test pytest logic kit-rules signoff pending clean
+.PHONY: all venv rtl model cdac layout layout-picture convert test pytest kit-rules signoff pending clean
 
 all: venv rtl convert
 
@@ -34,6 +34,15 @@ build/rtl/pleta_sar_cosim.vvp: rtl/pleta_sar_cosim.sv rtl/pleta_sar_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pleta_sar_cosim -o $@ $^
 
+# real-number model with its code-list harness, as the model benches compile it
+MODEL_SOURCES := model/pleta_model_run.sv model/pleta_model.sv rtl/pleta_sar_logic.sv
+
+model: build/model/pleta_model_run.vvp
+
+build/model/pleta_model_run.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -s pleta_model_run -o $@ $^
+
 # Comparator layout. The script runs every time because it reads the comparator
 # netlist, which may be resized.
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -43,6 +52,14 @@ layout:
 
 layout-picture: layout
 	$(KLAYOUT_ENV) klayout -zz -rd gds=build/layout/pleta_comparator.gds -rd png=doc/pleta_comparator_layout.png -r layout/picture.py
+
+# Datasheet plots from the recorded runs (record-delay-curve, record-model-spectrum
+# and record-model-linearity must have run)
+.PHONY: plots
+plots: venv layout-picture
+	$(PYTHON) doc/plots.py --delay build/records/delay-curve/delay_curve.csv \
+	  --spectrum build/records/model/tt-nominal/spectrum.csv \
+	  --linearity build/records/model/tt-nominal/linearity.csv --out doc
 
 # unit array, typed out by its script
 cdac: venv
@@ -55,8 +72,10 @@ convert: venv rtl layout
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-logic: rtl
-	bash tests/logic/run.sh
+# the conversion control through the stock OpenROAD flow, about 1.5 minutes
+.PHONY: flow
+flow: venv
+	$(SIGNOFF) sim signoff/pleta.toml logic_flow --corner tt -j 1 --out build/flow
 
 # our own measurement of LU.b and the wide-metal spacing on the drawn comparator
 kit-rules: venv layout
@@ -77,7 +96,7 @@ clean:
 
 # Recorded runs, outside CI, each into its folder under build/records/
 .PHONY: record-crossings record-energy-split record-energy-split-extracted record-offset-cm record-offset-split \
-  record-sine record-ends
+  record-sine record-ends record-model-linearity record-model-spectrum record-powerup record-delay-curve
 
 # passives against transistors, each block's shortest bench
 CROSSINGS := ss_cold_fast_passives ff_hot_slow_passives
@@ -124,3 +143,36 @@ record-sine: venv layout
 record-ends: venv rtl layout
 	$(SIGNOFF) sim records/sampling.toml dc_ends --corner ff_hot --at vdd=1.08 --samples 0 --out $(SAMPLING_RECORDS)/ends-ff_hot-1.08
 	$(SIGNOFF) sim records/sampling.toml dc_ends --corner tt --at vdd=1.2 --samples 0 --out $(SAMPLING_RECORDS)/ends-tt
+
+# datasheet curves
+DATASHEET_RECORDS := build/records
+
+# supplies ramped from 0, then twenty conversions of +0.3 V while VCM settles, about 7 minutes
+record-powerup: venv rtl layout
+	$(SIGNOFF) sim records/datasheet.toml powerup --corner tt --samples 0 -j 1 --out $(DATASHEET_RECORDS)/powerup/run
+	cp $(DATASHEET_RECORDS)/powerup/run/spec/powerup/tt/powerup_codes.csv $(DATASHEET_RECORDS)/powerup/codes.csv
+
+# CLKC to Q from 0.3 to 100 mV at the slow corner, both temperature ends, about 1.5 minutes
+record-delay-curve: venv layout
+	$(SIGNOFF) sim records/datasheet.toml comparator_delay_curve --corner ss_cold --at temp=0,105 -j 2 \
+	  --out $(DATASHEET_RECORDS)/delay-curve/run
+	head -n 1 $(DATASHEET_RECORDS)/delay-curve/run/spec/comparator_delay_curve/ss_cold_temp_0.0/delay_curve.csv \
+	  > $(DATASHEET_RECORDS)/delay-curve/delay_curve.csv
+	for temp in 0.0 105.0; do \
+	  tail -n +2 $(DATASHEET_RECORDS)/delay-curve/run/spec/comparator_delay_curve/ss_cold_temp_$$temp/delay_curve.csv \
+	    >> $(DATASHEET_RECORDS)/delay-curve/delay_curve.csv; \
+	done
+
+# Model records at tt, nominal and on the five samples of the SNDR row. Each
+# run writes its CSV under build/records/model/<corner>-nominal or -sample<seed>.
+MODEL_RECORDS := build/records/model
+
+# code density from 262144 conversions, about 4 minutes a run
+record-model-linearity: venv layout
+	$(SIGNOFF) sim records/model.toml model_linearity --corner tt --samples 0 -j 1 --out $(MODEL_RECORDS)/signoff-linearity-nominal
+	$(SIGNOFF) sim records/model.toml model_linearity --corner tt --samples 5 -j 2 --out $(MODEL_RECORDS)/signoff-linearity-samples
+
+# spectrum of the 4096-point SNDR sine, about 2 minutes a run
+record-model-spectrum: venv layout
+	$(SIGNOFF) sim records/model.toml model_spectrum --corner tt --samples 0 -j 1 --out $(MODEL_RECORDS)/signoff-spectrum-nominal
+	$(SIGNOFF) sim records/model.toml model_spectrum --corner tt --samples 5 -j 2 --out $(MODEL_RECORDS)/signoff-spectrum-samples

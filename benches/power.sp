@@ -1,22 +1,59 @@
-PLETA supply and reference power at 100 kS/s
-* A constant input of +0.3 V; the average runs over whole conversions after
-* the first, from DONE to DONE.
-.include $ROOT/benches/converter_fixture.spice
+PLETA supply, reference and logic power at 100 kS/s
+* Written into the run folder by pleta.power, with the logic as the flow's gate netlist on the kit's cells.
+* A constant input of +0.3 V; the averages run from the first DONE to the last, over whole conversions after the first.
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELL@
+.include @LOGIC@
+@HIERARCHY@
 
-VTEST test_src 0 0
+.param tclk = 833.333n
+.param tfirst = {100n + 2 * tclk}
+
+XADC vinp vinn clk rst_n test dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
++ vdda vddd vref 0 pleta_adc
+
+* supplies
+* The bench's clock, reset and test buffers get a supply of their own, so
+* that VDDD carries the logic alone.
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+VREF vref 0 {vref}
+VBENCH vbench 0 {vdd}
+
+* input through the source impedance
 VINP_SRC vinp_src 0 {vref / 2 + 0.15}
 VINN_SRC vinn_src 0 {vref / 2 - 0.15}
+RINP vinp_src vinp 1k
+RINN vinn_src vinn 1k
 
-.tran 20n {tfirst + 59.5 * tclk}
+* clock, reset and test through kit buffers
+VCLK clk_src 0 pulse(0 {vdd} 100n 1n 1n {tclk / 2 - 1n} {tclk})
+XBCLK clk clk_src vbench 0 sg13g2_buf_2
+VRST rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
+XBRST rst_n rst_src vbench 0 sg13g2_buf_2
+VTEST test_src 0 0
+XBTEST test test_src vbench 0 sg13g2_buf_2
+
+* With the logic on transistors, gear integration stopped with a timestep too
+* small at a clock edge after a few decisions, whatever the shunt, gmin,
+* iteration limit, step limit or solver, and trapezoidal integration alone
+* stopped after 18.9 us. Trapezoidal integration with a 100 TOhm shunt on
+* every node runs through. The shunt draws at most 12 fA a node, and 10 TOhm
+* gave the same figures within 0.001 uW.
+.options method=trap rshunt=1e14
+
+.tran 20n {tfirst + @CYCLES@ * tclk}
 .control
 set num_threads=1
-save v(done) i(vdda) i(vref)
+save v(done) i(vdda) i(vref) i(vddd)
 run
 let charge_vdda = integ(i(vdda))
 let charge_vref = integ(i(vref))
-linearize v(done) charge_vdda charge_vref
+let charge_vddd = integ(i(vddd))
+linearize v(done) charge_vdda charge_vref charge_vddd
 set wr_vecnames
 set wr_singlescale
-wrdata power.dat v(done) charge_vdda charge_vref
+wrdata power.dat v(done) charge_vdda charge_vref charge_vddd
 .endc
 .end

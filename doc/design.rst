@@ -41,9 +41,16 @@ The plan sized the tail from a pair in weak inversion at 0.54 V at ss_cold. In
 sg13_lv the threshold there is about 0.35 V, so the pair would draw some 90 uA
 and never limit the current. A narrow, long tail (0.15/1) in triode sets the
 current instead, 10 to 12 uA at every corner, so T_OD = 2 V_TN C_L / I_T of
-section 3.2 is set by the tail. The drawn comparator decides at 1 mV in
-5.6 ns at ss_cold and 0 C and 6.2 ns at 105 C (decision_time in the CI run of
-commit f6dafd6, extracted).
+section 3.2 is set by the tail.
+
+C_L is the capacitance on FN and FP. With only the pair's drains and the wiring
+there, T_OD was 1.2 ns at tt, and the noise estimate of the preamp came to
+0.51 LSB at 105 C, drawn, which held the model's SNDR near 55 dB. A gate
+capacitor of one pair finger (1.7u/0.5u NMOS, source and drain on VSS) on each
+of FN and FP doubles the integration time and halves the noise estimate, for
+22 fJ more a decision. Its gate sits in inversion for as long as FN and FP are
+above V_TN, which is the whole of the integration. The figures are in the
+README.
 
 Once a latch output has fallen far enough, a decided latch stops the internal
 clock until CLKC falls, so the comparator evaluates exactly once a CLKC pulse
@@ -86,6 +93,20 @@ polarities have real edges. DOUT, DONE and CMP drive the pins straight from the
 bridges, because they drive no analog block. The wrapper carries SMPB and SMPT
 inverted, so that ngspice's operating point, solved with every bridge output
 low, is the reset state with the top plates at VCM.
+
+The same RTL goes through the kit's stock OpenROAD flow on sg13g2_stdcell
+(flow/, ``python3 -m pleta.flow``), timed with the slow and fast Liberty
+corners one at a time and a 5 % derate. CLKC is the AND of a registered enable
+and the inverted CLK. The enable changes only at the rising edge, while CLK is
+high, so CLKC cannot glitch. The SDC checks that as a data check on the gate,
+because OpenSTA infers no gating check for a clock that leaves the netlist.
+The flow's ``make lvs`` fails as installed and is not run. The power bench
+synthesises the RTL with the flow's synthesis step and simulates its gates on
+the kit's cell netlists in place of d_cosim, which gives the logic power on
+VDDD.
+
+The real-number model of sampler, DAC and comparator around the same RTL is
+described in doc/model.rst.
 
 Test mode
 ---------

@@ -46,7 +46,8 @@ the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
      - wrong codes in normal use
      - TEST is synchronised and TESTEN changes only at the start of cycle 11.
        The multiplexer is break before make.
-     - testmode_change (whole converter at tt), the logic's Icarus testbench
+     - testmode_change (whole converter at tt), logic_bench (TEST raised in
+       the middle of a conversion and dropped again, on the model)
    * - 4
      - Pins at 0.5 V in test mode shift the comparator's offset by 1 to 1.7 mV
        against its common mode of VDDA/2 in conversion.
@@ -111,7 +112,11 @@ the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
      - costs margin on SNDR
      - Mismatch term taken as the rms error over codes, comparator noise at tt
        at most 0.5 mV.
-     - not yet covered: model_sndr on 5 seeds comes with the model
+     - model_sndr on the 5 samples of the row sndr at tt, with the noise and
+       capacitor weights measured at each sample's seed: 58.6 to 58.8 dB in
+       the CI run of commit CIRUN. The first run, before the gate
+       capacitors on FN and FP, gave 54.6 to 56.0 dB with 0.87 to 1.02 mV of
+       comparator noise (doc/failures.rst)
    * - 11
      - A sampler tau of 60 ns that moves with the signal lags a 10 kHz sine and
        gives HD3 near -65 dBc, which the ideal sampler of the model cannot see.

@@ -342,3 +342,87 @@ Open nets drawn for a size the script was not drawn for
    at the drawing. LVS in signoff/pleta_comparator.toml fails on such a
    drawing, and so does every comparator row of signoff/pleta.toml, whose
    extraction no longer matches the schematic.
+
+Offset from the gate capacitors' wiring
+   The gate capacitors on FN and FP (see Model and SNDR below) are the lower
+   quad row's end devices. In the first drawing each gate rose in poly to the
+   level of its own net, so FN's riser was 0.45 um longer. FN carried 0.08 fF
+   more than FP in the extraction, and the drawn comparator had 0.17 to 0.25 mV
+   of systematic offset, so one decision at +-0.2 mV at ss_cold and 105 C went
+   the wrong way (comparator_delay). Both gates are now contacted at the lower
+   level and rise in Metal1 to the upper one, and a 0.46 um Metal2 stub on FP
+   takes the remaining 0.04 fF. The two nets then carry 4.25 fF each and the
+   offset is 0.07 mV at tt and 0.10 mV at ss_cold and 105 C, with no wrong
+   decision at +-0.2 mV.
+
+Model and SNDR
+--------------
+
+SNDR under 55 dB on one sample
+   The first model_sndr run on the five samples at tt gave 54.6 to 56.0 dB,
+   with sample 4 under the row. The comparator noise estimate at tt was 0.87
+   to 1.02 mV at its input, about half a LSB, against the 0.5 mV of the plan's
+   SNDR budget, and it dominated the quantisation noise. The preamp integrates
+   on little more than the pair's drains, so T_OD was only 1.2 ns at tt
+   (schematic) and the noise bandwidth wide. A one-finger NMOS gate capacitor
+   on each of FN and FP (1.7u/0.5u, source, drain and bulk on VSS) doubles the
+   integration time. On the schematic it lowered the estimate at 105 C from
+   0.81 to 0.35 LSB for 22 fJ more a decision, and 1u/1u gave 0.30 LSB but
+   109 fJ. Drawn, the estimate fell from 0.51 to 0.27 LSB and the energy rose
+   from 119 to 141 fJ, under the 150 fJ row. The noise at tt is now 0.46 to
+   0.48 mV and model_sndr gives 58.6 to 58.8 dB on the same five samples.
+
+Expected codes of the logic bench
+   The first Icarus testbench of the logic used its own ideal front end, which
+   puts 0 V at code 512. The model and the transistors put it at 511, because
+   the trial code 512 leaves the P plate half a LSB high. The logic bench now
+   expects the converter's own transfer, floor(VD/LSB + 511.5) clipped to 0 and
+   1023, and types the expected codes out.
+
+Icarus and array methods
+   Icarus 13 stops with a syntax error on ``array.sum() with (...)``. The reset
+   test counts its unknown outputs in a loop.
+
+Logic flow
+----------
+
+No gating check on CLKC
+   OpenSTA infers a clock-gating check only where the gated clock reaches a
+   register of the same netlist, and CLKC leaves the logic for the comparator,
+   so the first timing report had no gating path at all. The SDC now puts an
+   explicit data check on the CLKC gate, setup to the falling CLK edge and hold
+   to the rising one. Cells with an inverted input (nor2b, nand2b) are kept out
+   of synthesis, because the check assumes that the gate's other input carries
+   CLK inverted, and the flow script fails if the check lands on the wrong edge
+   or reads an infinite slack.
+
+Setup miss on SMPT
+   SMPT is launched by the falling-edge register, and the outputs had been
+   budgeted half a period from the rising edge, which gave -1.13 ns of setup
+   slack. Each control output now gets a quarter cycle from the edge that
+   launches it.
+
+OpenROAD crash in the slack report
+   OpenROAD stopped with signal 11 when a report ran inside the loop over the
+   timing path ends, which frees them. The script reads slack, pin and edge
+   first and reports afterwards.
+
+Timestep too small with the logic as gates
+   With the flow's gates on transistors in place of d_cosim, the whole
+   converter stopped with a timestep too small at CLK edges, mostly on the SR
+   latch nodes of the comparator, between 3 and 8.4 us under every gear-based
+   setting tried (shunts of 1e12 to 1e14 Ohm, gmin, iteration limits, step
+   limits of 2 and 5 ns, looser tolerances, KLU, a buffer on Q, the routed
+   netlist). The power deck now runs trapezoidal integration with a 1e14 Ohm
+   shunt on every node, which draws at most 12 fA a node and moves the figures
+   by less than 0.001 uW against 1e13 Ohm. A 1e12 Ohm shunt added 0.045 uW to
+   VDDA, because the kit's capacitor model puts an internal node on every
+   top-plate unit. The bench is sensitive to this setting: trapezoidal
+   integration without the shunt stopped at 18.9 us.
+
+Run time of the power bench
+   A simulated microsecond of the converter costs about 16 s with the logic as
+   gates against 2.6 s with d_cosim, so five conversions would take about 14
+   minutes. The bench averages one whole conversion after the first. With the
+   behavioural logic every DONE-to-DONE window of the constant input gave the
+   same power within 0.00003 uW.

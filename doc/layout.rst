@@ -28,7 +28,7 @@ The cell is drawn about the vertical axis x = 0. From the bottom up it holds:
 Row      Type   Devices
 =======  =====  ===========================================================
 bottom   NMOS   XMTAIL, turned upright on the axis, and a substrate tie
-0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with dummies
+0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with XMCAPN and XMCAPP at the ends
 1        NMOS   cross-quad, upper half, with dummies
 2        NMOS   XMLATP and XMLATN, XMINVPN and XMINVNN
 3        PMOS   XMRSTFP and XMRSTFN on the axis, XMLATPP and XMLATPN,
@@ -77,10 +77,19 @@ XMPAIRP (A) and XMPAIRN (B) are split into four parts each, of a quarter of the
 width and one finger. The lower row reads AABB and the upper row BBAA, so the
 pair is a common-centroid cross-quad. Each row shares one diffusion, with TAIL
 on the outer and middle strips and the drains (FN, FP) on the two strips
-between. A dummy gate of the same size stands at each end of both rows on its
-own diffusion, with gate, source and drain on VSS, so LVS drops it. A dummy
-sharing the end strip would either stay in LVS, with its gate on VSS, or put its
-gate capacitance on TAIL.
+between. A device of one finger's size stands at each end of both rows on its
+own diffusion, with source and drain on VSS. In the upper row these are dummies
+with their gates on VSS too, so LVS drops them. In the lower row they are the
+gate capacitors XMCAPN and XMCAPP of the schematic, each beside the half of the
+pair that drives its net, with its gate on FN or FP. An end device sharing the
+end strip would put its gate capacitance on TAIL.
+
+The capacitors' gates are contacted at the lower of the two drain levels and
+rise in Metal1 to the upper one, so FN and FP carry the same riser although
+they cross on different levels, and each joins its net's Metal2 level. A
+0.46 um Metal2 stub on FP's level balances the 0.04 fF that FN still picks up
+from its level. Without the stub the drawn comparator had 0.17 mV of offset at
+tt, and with a poly riser to each net's own level 0.25 mV.
 
 Each drain strip runs to the level of its own net between the rows, where FN
 and FP cross on two Metal2 levels. A drain that comes down from the upper row

@@ -14,6 +14,11 @@ OUTPUT = "build/layout/pleta_comparator.gds"
 CELL = "pleta_comparator"
 
 QUAD = ("XMPAIRP", "XMPAIRN")
+# gate capacitors of FN and FP, drawn as the lower quad row's end devices
+QUAD_CAPS = ("XMCAPN", "XMCAPP")
+# Metal2 stub that gives FP the extracted capacitance of FN, whose riser to the upper
+# level picks up 0.04 fF more. Without it the drawn comparator had 0.17 mV of offset.
+BALANCE = 460
 
 # Devices that share one diffusion, with the nets of their strips from left to right
 CHAINS = {
@@ -309,9 +314,20 @@ def quad_parts(drawing, devices):
     tail, bulk = first["source"], first["bulk"]
 
     # AABB in the lower row and BBAA in the upper one: common centroid, and each row is its
-    # own mirror image with the partners swapped, so FN and FP are drawn alike. Dummies
-    # shorted to the bulk sit at both ends on their own diffusion, because one sharing a
-    # strip would either stay in LVS or load that strip with its gate.
+    # own mirror image with the partners swapped, so FN and FP are drawn alike. The end
+    # devices stand on their own diffusion with both strips on the bulk, because one
+    # sharing a strip would load that strip with its gate. In the upper row they are
+    # dummies with their gates on the bulk. In the lower row they are the gate capacitors
+    # of FN and FP, each beside the half of the pair that drives its net.
+    for name, drain in zip(QUAD_CAPS, (first["drain"], second["drain"])):
+        cap = devices.get(name)
+        if cap is None:
+            fail(f"the netlist has no {name}")
+        if (cap["kind"], cap["gate"], cap["ng"]) != (first["kind"], drain, 1) or \
+                {cap["drain"], cap["source"], cap["bulk"]} != {bulk}:
+            fail(f"{name} is not a one-finger {first['kind']} from {drain} to {bulk}")
+        if abs(cap["w"] - finger) > 1 or abs(cap["l"] - first["l"]) > 1:
+            fail(f"{name} is not the size of one finger of {QUAD[0]}")
     params = {"w": um(4 * finger), "l": um(first["l"]), "ng": "4"}
     single = {"w": um(finger), "l": um(first["l"]), "ng": "1"}
     rows = {}
@@ -319,9 +335,13 @@ def quad_parts(drawing, devices):
         main = Part(drawing, row, first["kind"], params,
                     [tail, left["drain"], tail, right["drain"], tail],
                     [left["gate"], left["gate"], right["gate"], right["gate"]])
-        dummies = [Part(drawing, f"{row}_DUMMY{side}", first["kind"], single, [bulk, bulk], [bulk], dummy=True)
-                   for side in "LR"]
-        rows[row] = [dummies[0], main, dummies[1]]
+        if row == "QUAD_LOWER":
+            ends = [Part(drawing, name, first["kind"], single, [bulk, bulk], [devices[name]["gate"]])
+                    for name in QUAD_CAPS]
+        else:
+            ends = [Part(drawing, f"{row}_DUMMY{side}", first["kind"], single, [bulk, bulk], [bulk], dummy=True)
+                    for side in "LR"]
+        rows[row] = [ends[0], main, ends[1]]
     return rows
 
 
@@ -443,14 +463,33 @@ def draw(drawing, ports, devices):
     low_pad_y = bars(lower, 0, -1)
     high_pad_y = bars(upper, quad_top, 1)
 
-    # dummies: gate and both strips on a Metal1 comb, the outer strips joined between the rows
+    # end devices: both strips on a Metal1 comb, the outer strips joined between the rows.
+    # A dummy's gate joins the comb, and a capacitor's gate rises to the level of its net.
     outer_dummy = []
     for row, edge, direction, pad_y in (("QUAD_LOWER", 0, -1, low_pad_y), ("QUAD_UPPER", quad_top, 1, high_pad_y)):
-        for dummy in (quads[row][0], quads[row][2]):
-            strips = sorted(dummy.placed(box).center().x for box, _ in dummy.strips)
-            gate = dummy.gate(0)
-            d.box(GATPOLY, gate.center().x - POLY_PAD / 2, edge + direction * 100, gate.center().x + POLY_PAD / 2, pad_y)
-            d.contact(gate.center().x, pad_y)
+        for end in (quads[row][0], quads[row][2]):
+            strips = sorted(end.placed(box).center().x for box, _ in end.strips)
+            gate = end.gate(0)
+            gate_x = gate.center().x
+            if end.dummy:
+                d.box(GATPOLY, gate_x - POLY_PAD / 2, edge + direction * 100, gate_x + POLY_PAD / 2, pad_y)
+                d.contact(gate_x, pad_y)
+            else:
+                # Both gates are contacted at the lower level and rise in Metal1 to the
+                # upper one, so FN and FP carry the same riser whichever level is theirs.
+                net = end.gates[0][1]
+                level = levels[net]
+                low, high = min(levels.values()), max(levels.values())
+                d.box(GATPOLY, gate_x - POLY_PAD / 2, quad_height - 100, gate_x + POLY_PAD / 2, low)
+                d.contact(gate_x, low)
+                d.box(METAL1, gate_x - M1_PAD / 2, low, gate_x + M1_PAD / 2, high)
+                d.via1(gate_x, level)
+                inner = min(ends[net]) if gate_x < 0 else max(ends[net])
+                d.wire(METAL2, [(gate_x, level), (inner, level)])
+                if level == low:
+                    side = 1 if gate_x > 0 else -1
+                    d.wire(METAL2, [(gate_x, level), (gate_x + side * BALANCE, level)])
+                used.add(end.name)
             for x in strips:
                 d.wire(METAL1, [(x, edge - direction * 100), (x, pad_y)])
             d.wire(METAL1, [(strips[0], pad_y), (strips[1], pad_y)])

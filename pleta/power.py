@@ -1,14 +1,23 @@
-"""Average supply and reference power over whole conversions."""
+"""Average supply, reference and logic power over whole conversions."""
 
 # The deck integrates each source current itself (ngspice integ), so that the
 # linearised record keeps every charge spike that a coarse grid would lose.
 
+import os
+import re
+
 import numpy as np
 
-from . import bench
+from . import bench, flow, gates, netlist, testmode
 from .waveform import MeasurementError, load_wrdata, rising_edges, sample
 
-SUPPLIES = {"vdda": "charge_vdda", "vref": "charge_vref"}
+SUPPLIES = {"vdda": "charge_vdda", "vref": "charge_vref", "vddd": "charge_vddd"}
+
+# With the logic on transistors a microsecond takes about 14 s to simulate,
+# so the deck runs one whole conversion after the first, from the first DONE
+# to the second.
+CYCLES = 23.5
+SKIP = 0
 
 
 def average_power(time, charge, volts, start, stop):
@@ -27,22 +36,67 @@ def conversion_window(time, done, vdd, skip=1):
     return edges[skip], edges[-1], edges.size - 1 - skip
 
 
-def measure_file(path, vdd, vref):
+def measure_file(path, vdd, vref, skip=SKIP):
     wave = load_wrdata(path, required=["v(done)", *SUPPLIES.values()])
     time = wave["time"]
-    start, stop, conversions = conversion_window(time, wave["v(done)"], vdd)
-    vdda_w = average_power(time, wave[SUPPLIES["vdda"]], vdd, start, stop)
-    vref_w = average_power(time, wave[SUPPLIES["vref"]], vref, start, stop)
+    start, stop, conversions = conversion_window(time, wave["v(done)"], vdd, skip)
+    watts = {name: average_power(time, wave[column], vref if name == "vref" else vdd, start, stop)
+             for name, column in SUPPLIES.items()}
     return {
         "conversions": conversions,
-        "vdda_uw": vdda_w * 1e6,
-        "vref_uw": vref_w * 1e6,
-        "analog_uw": (vdda_w + vref_w) * 1e6,
+        "vdda_uw": watts["vdda"] * 1e6,
+        "vref_uw": watts["vref"] * 1e6,
+        "analog_uw": (watts["vdda"] + watts["vref"]) * 1e6,
+        "logic_uw": watts["vddd"] * 1e6,
     }
 
 
+def hierarchy(root, cell_text):
+    """The top level, and any leaf cell that the configured netlist lacks."""
+    parts = []
+    for cell in testmode.CELLS:
+        if not re.search(rf"^\.subckt\s+{cell}\b", cell_text, re.IGNORECASE | re.MULTILINE):
+            parts.append(f".include {os.path.join(root, 'spice', cell + '.spice')}")
+    parts.append(f".include {os.path.join(root, 'spice', 'pleta_adc.spice')}")
+    return "\n".join(parts)
+
+
+def write_logic(root, rundir, stdcell):
+    """The flow's synthesis in the run folder, its gate netlist written as pleta_logic."""
+    verilog = flow.synthesise(root, rundir)
+    texts = []
+    for path in (verilog, stdcell, os.path.join(root, "spice", "pleta_logic.spice")):
+        with open(path) as handle:
+            texts.append(handle.read())
+    logic = os.path.join(rundir, "pleta_logic_gates.spice")
+    with open(logic, "w") as handle:
+        handle.write(gates.logic_subcircuit(*texts, source="the flow's synthesis (1_2_yosys.v)"))
+    return logic
+
+
 def measure():
-    return measure_file(bench.run_file("power.dat"), bench.corner_value("vdd"), bench.corner_value("vref"))
+    """The whole converter with the logic as the flow's gates on transistors."""
+    root = os.getcwd()
+    rundir = bench.environment("SIGNOFF_DIR")
+    pdk_root = bench.environment("PDK_ROOT")
+    cells = bench.environment("SIGNOFF_NETLIST")
+    stdcell = os.path.join(pdk_root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    with open(cells) as handle:
+        cell_text = handle.read()
+
+    logic = write_logic(root, rundir, stdcell)
+    with open(os.path.join(root, "benches", "power.sp")) as handle:
+        template = handle.read()
+    deck = os.path.join(rundir, "power.sp")
+    with open(deck, "w") as handle:
+        handle.write(netlist.substitute(template, {
+            "HEADER": bench.environment("SIGNOFF_HEADER"), "NETLIST": cells, "STDCELL": stdcell,
+            "LOGIC": logic, "HIERARCHY": hierarchy(root, cell_text), "CYCLES": CYCLES}))
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write(testmode.spiceinit(pdk_root))
+
+    testmode.run_deck(rundir, deck)
+    return measure_file(os.path.join(rundir, "power.dat"), bench.corner_value("vdd"), bench.corner_value("vref"))
 
 
 if __name__ == "__main__":

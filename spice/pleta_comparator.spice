@@ -15,12 +15,17 @@ XMTAIL TAIL CLKI VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
 * they carry half the current between decision and reset, about 20 fJ less.
 XMLOADN FN FP VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
 XMLOADP FP FN VDDA VDDA sg13_lv_pmos w=0.15u l=2u ng=1
+* Gate capacitors on FN and FP lengthen the integration and so lower the
+* noise estimate at 105 C from 0.51 to 0.27 LSB, drawn, for 22 fJ more a
+* decision. They are one finger of the pair, drawn as the quad's lower ends.
+XMCAPN VSS FN VSS VSS sg13_lv_nmos w=1.7u l=0.5u ng=1
+XMCAPP VSS FP VSS VSS sg13_lv_nmos w=1.7u l=0.5u ng=1
 XMRSTFN FN CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMRSTFP FP CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * Source-driven latch
 * T_OD = 2 V_TN C_L / I_T with the tail current. Drawn, it decides at 1 mV in
-* 5.6 ns at ss 0 C, 6.2 ns at ss 105 C and 3.4 ns at tt, CLKC to Q.
+* 7.6 ns at ss 0 C and 8.4 ns at ss 105 C, CLKC to Q.
 * Latch NMOS at 0.25 um2 so that their offset over the preamp gain stays small
 XMLATN LN LP FN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMLATP LP LN FP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1

@@ -6,13 +6,15 @@ from pleta import power
 from pleta.waveform import MeasurementError
 
 
-def power_record(path, vdda_amps, vref_amps, conversions=4, spike=0.0):
+def power_record(path, vdda_amps, vref_amps, conversions=4, spike=0.0, vddd_amps=0.0):
     time = np.arange(0, 12 * conversions * PERIOD + 2 * PERIOD, 2e-9)
     done = np.where(((time / PERIOD) % 12 >= 11) & ((time / PERIOD) % 12 < 12), 1.2, 0.0)
     charge_vdda = -vdda_amps * time
     # a short charge step at each conversion, as the DAC switching gives
     charge_vref = -vref_amps * time - spike * np.floor(time / (12 * PERIOD))
-    write_wrdata(path, {"time": time, "v(done)": done, "charge_vdda": charge_vdda, "charge_vref": charge_vref})
+    charge_vddd = -vddd_amps * time
+    write_wrdata(path, {"time": time, "v(done)": done, "charge_vdda": charge_vdda, "charge_vref": charge_vref,
+                        "charge_vddd": charge_vddd})
     return str(path)
 
 
@@ -27,6 +29,21 @@ def test_supplies_are_not_swapped(tmp_path):
     figures = power.measure_file(power_record(tmp_path / "p.dat", 2e-6, 0.0), 1.2, 1.0)
     assert figures["vdda_uw"] == pytest.approx(2.4, rel=1e-3)
     assert figures["vref_uw"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["logic_uw"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_logic_power_is_apart_from_the_analog(tmp_path):
+    # 0.5 uA from the 1.2 V logic supply is 0.6 uW, and none of it is analog
+    figures = power.measure_file(power_record(tmp_path / "p.dat", 1e-6, 0.0, vddd_amps=0.5e-6), 1.2, 1.0)
+    assert figures["logic_uw"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["analog_uw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_two_done_pulses_bound_one_conversion(tmp_path):
+    path = power_record(tmp_path / "p.dat", 1e-6, 0.0, conversions=2)
+    assert power.measure_file(path, 1.2, 1.0)["conversions"] == 1
+    with pytest.raises(MeasurementError):
+        power.measure_file(path, 1.2, 1.0, skip=1)
 
 
 def test_charge_steps_count_once_a_conversion(tmp_path):

@@ -1,0 +1,168 @@
+// Reset test of the conversion control inside the model: unknown outputs after reset
+`timescale 1ns/1ps
+
+module logic_reset;
+
+    localparam real PERIOD_NS = 1000.0 / 1.2;
+    localparam real COMMON_MODE = 0.5;
+    localparam integer SIGNALS = 13;
+    localparam integer WATCHDOG_CYCLES = 400;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'bx;
+    logic test = 1'bx;
+    real  vinp = COMMON_MODE;
+    real  vinn = COMMON_MODE;
+
+    logic       done, cmp;
+    logic [9:0] dout;
+
+    pleta_model dut (
+        .CLK   (clk),
+        .RST_N (rst_n),
+        .TEST  (test),
+        .VINP  (vinp),
+        .VINN  (vinn),
+        .DOUT  (dout),
+        .DONE  (done),
+        .CMP   (cmp)
+    );
+
+    always #(PERIOD_NS / 2.0) clk = !clk;
+
+    // Watched signals
+    // Every output of the logic at its own ports, its comparator input and the
+    // model's pins. Each is tested on its own because Icarus 13 reports
+    // $isunknown of a concatenation as 1.
+    string names [SIGNALS] = '{"SMPB", "SMPT", "DP", "DN", "CLKC", "TESTEN", "DOUT", "DONE", "CMP",
+                               "Q", "pin DOUT", "pin DONE", "pin CMP"};
+    bit unknown [SIGNALS];
+    integer samples = 0;
+    integer unknown_count = 0;
+    logic reset_seen = 1'b0;
+
+    function automatic bit is_unknown(input integer index);
+        case (index)
+            0: return $isunknown(dut.logic_core.SMPB);
+            1: return $isunknown(dut.logic_core.SMPT);
+            2: return $isunknown(dut.logic_core.DP);
+            3: return $isunknown(dut.logic_core.DN);
+            4: return $isunknown(dut.logic_core.CLKC);
+            5: return $isunknown(dut.logic_core.TESTEN);
+            6: return $isunknown(dut.logic_core.DOUT);
+            7: return $isunknown(dut.logic_core.DONE);
+            8: return $isunknown(dut.logic_core.CMP);
+            9: return $isunknown(dut.logic_core.Q);
+            10: return $isunknown(dout);
+            11: return $isunknown(done);
+            12: return $isunknown(cmp);
+            default: return 1'b1;
+        endcase
+    endfunction
+
+    task automatic sample_outputs(input string where);
+        samples++;
+        for (int index = 0; index < SIGNALS; index++)
+            if (is_unknown(index)) begin
+                if (!unknown[index])
+                    $display("UNKNOWN %0t %s: %s", $realtime, where, names[index]);
+                unknown[index] = 1'b1;
+            end
+    endtask
+
+    // Sampling
+    // After the first reset edge, at every change of a watched signal and
+    // shortly after every clock edge.
+    always @(dut.logic_core.SMPB or dut.logic_core.SMPT or dut.logic_core.DP or dut.logic_core.DN
+             or dut.logic_core.CLKC or dut.logic_core.TESTEN or dut.logic_core.DOUT
+             or dut.logic_core.DONE or dut.logic_core.CMP or dut.logic_core.Q or dout or done or cmp) begin
+        #0.001;
+        if (reset_seen)
+            sample_outputs("after a change");
+    end
+
+    always @(clk) begin
+        #0.01;
+        if (reset_seen)
+            sample_outputs("after a clock edge");
+    end
+
+    task automatic wait_cycles(input integer count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic wait_testen(input logic level);
+        integer cycles;
+        cycles = 0;
+        while (dut.testen !== level && cycles < 30) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        if (dut.testen !== level) begin
+            $display("error: TESTEN did not reach %b in 30 cycles", level);
+            $fatal(1);
+        end
+    endtask
+
+    // Reset pulse
+    // TEST is unknown while RST_N is low and known half a cycle before the
+    // release, so no output may depend on it during reset.
+    task automatic reset_pulse(input logic test_after);
+        rst_n = 1'b0;
+        reset_seen = 1'b1;
+        #1;
+        sample_outputs("in reset");
+        test = 1'bx;
+        #(2.0 * PERIOD_NS);
+        sample_outputs("in reset");
+        test = test_after;
+        #(PERIOD_NS / 2.0);
+        rst_n = 1'b1;
+    endtask
+
+    initial begin
+        #(WATCHDOG_CYCLES * PERIOD_NS);
+        $display("error: the reset test did not finish in %0d cycles", WATCHDOG_CYCLES);
+        $fatal(1);
+    end
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+
+        // From power-up
+        // RST_N starts unknown so that its fall is an edge for the flops.
+        #0.2;
+        reset_pulse(1'b0);
+        vinp = COMMON_MODE + 0.15;
+        vinn = COMMON_MODE - 0.15;
+        wait_cycles(14);
+
+        // During a conversion
+        wait_cycles(5);
+        #(PERIOD_NS / 3.0);
+        reset_pulse(1'b0);
+        wait_cycles(26);
+
+        // In test mode, and released with TEST still high
+        test = 1'b1;
+        wait_testen(1'b1);
+        wait_cycles(5);
+        #(PERIOD_NS / 5.0);
+        reset_pulse(1'b1);
+        wait_testen(1'b1);
+        wait_cycles(3);
+
+        // Leave test mode and convert once more
+        test = 1'b0;
+        wait_testen(1'b0);
+        wait_cycles(14);
+
+        for (int index = 0; index < SIGNALS; index++)
+            unknown_count += unknown[index];
+        $display("reset_checks = %0d", samples);
+        $display("unknown_outputs = %0d", unknown_count);
+        $finish;
+    end
+
+endmodule
