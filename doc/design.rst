@@ -121,10 +121,14 @@ Start-up
 --------
 
 The VCM divider (1.1 MOhm seen from VCM, about 15 pF) has a time constant of
-about 16 us by hand calculation. After power-up VCM needs about 80 us to come
-within a small fraction of a LSB of mid-supply, and conversions in that time
-should not be used. No bench simulates the power-up itself: every converter
-bench starts from the operating point, with VCM at mid-supply.
+about 16 us by hand calculation. Every converter bench of signoff/pleta.toml
+starts from the operating point, with VCM at mid-supply. The power-up itself
+is a recorded run (``make record-powerup``, datasheet): with VDDA, VDDD and
+VREF ramped from 0 in 10 us and RST_N released 1 us later, the first
+conversion of +0.3 V reads 668 and every later one the settled 665, while VCM
+is still 0.14 V short of mid-supply. The sampled charge is differential, so the
+code settles long before VCM does. VCM itself settles with a time constant of
+about 24 us in that run.
 
 Mismatch
 --------

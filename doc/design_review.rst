@@ -8,7 +8,7 @@ gives the failing case, how much it matters, the fix now in the design, and the
 bench or run that covers it. Where no bench covers a row yet, the row says so
 and names the part that will. The figures of the failing cases come from schematic runs made while the
 blocks were designed. The figures of the fixes in rows 6, 9 and S1 come from
-the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
+the CI run of commit a8e0df5, with the drawn comparator extracted, and rows 4,
 7 and 11 name their recorded runs.
 
 .. list-table::
@@ -75,7 +75,8 @@ the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
        kit: V_TN is about 0.35 V at ss_cold, so the pair is in moderate to
        strong inversion at 0.54 V and would draw some 90 uA. A narrow long tail
        in triode sets 10 to 12 uA instead, and the drawn comparator decides at
-       1 mV in 5.6 to 6.2 ns at ss_cold (CI run of commit f6dafd6).
+       1 mV in 7.6 to 8.4 ns at ss_cold (CI run of commit a8e0df5), with
+       the gate capacitors on FN and FP that lower its noise.
      - comparator_delay at ss_cold, 0 and 105 C
    * - 7
      - Minimum-size latch NMOS and FN/FP loads add 3 to 4 mV of offset after the
@@ -102,10 +103,11 @@ the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
        probed nodes are saved, gear integration, a 20 ns step limit in quiet
        stretches, and the test-mode search steps once a cycle inside one
        transient. The DAC's bit drivers share one enable pair an array.
-     - the run times in the README. In the CI run of commit f6dafd6 a 90 us
-       converter run took 4.0 to 5.2 minutes on one thread at reltol=1e-4 under
-       full load, at or just over the 5 minute target. A looser tolerance
-       stalled at ss_cold.
+     - the run times in the README. In the CI run of commit a8e0df5 a 90 us
+       converter run took 3.5 to 4.1 minutes on one thread at reltol=1e-4 under
+       full load. The power bench with the logic as gates (5.9 minutes) and
+       model_match (5.7 minutes) are over the 5 minute target. A looser
+       tolerance stalled at ss_cold.
    * - 10
      - The SNDR budget used the MSB DNL sigma and 0.6 mV of noise, which add to
        56.4 dB rather than 58 dB.
@@ -114,7 +116,7 @@ the CI run of commit f6dafd6, with the drawn comparator extracted, and rows 4,
        at most 0.5 mV.
      - model_sndr on the 5 samples of the row sndr at tt, with the noise and
        capacitor weights measured at each sample's seed: 58.6 to 58.8 dB in
-       the CI run of commit CIRUN. The first run, before the gate
+       the CI run of commit a8e0df5. The first run, before the gate
        capacitors on FN and FP, gave 54.6 to 56.0 dB with 0.87 to 1.02 mV of
        comparator noise (doc/failures.rst)
    * - 11
@@ -175,9 +177,10 @@ comparator's waveforms at tt. Its five findings, with what was done:
        loads, keepers, DECB inverter, CLKI driver and output inverters were
        made smaller and the wire loads left out, which gives 83 fJ on the
        schematic. The layout was redrawn compactly after the first drawing
-       spent 267 fJ (doc/failures.rst). The extracted comparator spends
-       118.6 fJ at tt.
-     - comparator_energy on the extracted comparator in the CI run of commit f6dafd6, and
+       spent 267 fJ (doc/failures.rst). The extracted comparator spent
+       118.6 fJ at tt, and 140.6 fJ once the gate capacitors on FN and FP
+       went in for the model's SNDR.
+     - comparator_energy on the extracted comparator in the CI run of commit a8e0df5, and
        ``make record-energy-split``
    * - R2
      - The sampling bench loaded CMPP and CMPN with 20 fF, which leaves the
@@ -203,7 +206,7 @@ comparator's waveforms at tt. Its five findings, with what was done:
      - costs set-up time on a fresh machine
      - The Makefile makes a virtual environment under build/venv from the
        kit's Python, with the packages of requirements.txt.
-     - The CI run of commit f6dafd6, on a clean clone with an empty HOME
+     - The CI run of commit a8e0df5, on a clean clone with an empty HOME
    * - R5
      - The whole-converter decks take 4 to 6 minutes each, and the drawn
        comparator and new rows add runs.
@@ -211,4 +214,4 @@ comparator's waveforms at tt. Its five findings, with what was done:
      - Row benches that only record, such as the coherent sine and the offset
        sweeps, run outside CI as make targets. Rows at a single corner stay at
        that corner.
-     - the run times of the CI run of commit f6dafd6 in the README (16 minutes 40 seconds in all)
+     - the run times of the CI run of commit a8e0df5 in the README (20 minutes 36 seconds in all)

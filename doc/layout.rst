@@ -152,39 +152,38 @@ VSS    Metal3  riser at the left edge
 Results
 -------
 
-The figures come from ``make layout`` and ``signoff run
-signoff/pleta_comparator.toml`` (SIGNOFF PASS) in a copy of this tree on
-2026-12-25, with the pair at w=6.8u l=0.5u ng=4. The energy and offset come
-from ``signoff sim`` runs on the same day of a configuration that includes
-signoff/pleta_comparator.toml and adds the comparator_energy and
-comparator_offset benches, so that they run on the extracted layout.
+The figures come from the CI run of commit a8e0df5 on 2026-12-25
+(signoff/pleta_comparator.toml ended SIGNOFF PASS, and the comparator benches
+of signoff/pleta.toml ran on the extracted layout), with the pair at
+w=6.8u l=0.5u ng=4 and the gate capacitors at w=1.7u l=0.5u. The systematic
+offsets come from ``signoff sim`` runs of comparator_offset without mismatch
+on the same day.
 
 ====================================  =========================================
 Check                                 Result
 ====================================  =========================================
 DRC, kit KLayout deck                 no violation
-LVS (Magic and netgen)                40 devices and 7 ports match
+LVS (Magic and netgen)                42 devices and 7 ports match
 Kit rules (``make kit-rules``)        no violation
 Cell                                  13.56 um x 21.35 um, 290 um2
-Wiring capacitance                    35.3 fF in all
+Wiring capacitance                    36.6 fF in all
 Planted fault (quad drain)            caught by LVS
 ====================================  =========================================
 
 ====================================  ==========  ==========  ==========
 Bench                                 tt          ss_cold     ff_hot
 ====================================  ==========  ==========  ==========
-comparator_delay at +-1 mV            3.4 ns      5.6 ns      3.0 ns
-comparator_energy                     119 fJ      96 fJ       214 fJ
+comparator_delay at +-1 mV            4.8 ns      7.6 ns      4.1 ns
+comparator_energy                     141 fJ      113 fJ      249 fJ
 ====================================  ==========  ==========  ==========
 
-The energy row of the specification is judged at tt (at most 150 fJ). At
-ff_hot the schematic alone spends 169 fJ.
+The energy row of the specification is judged at tt (at most 150 fJ).
 
-The wiring capacitance per net, counted with its couplings, is 3.44 fF on FN
-and on FP (difference 0.003 fF), 4.13 fF on LN and 4.16 fF on LP (difference
-0.04 fF), 4.16 fF on CLKI, 3.82 fF on DEC, 3.08 fF on DECB and 2.75 fF on TAIL.
-The systematic offset is 0.015 mV (comparator_offset at tt on the extracted
-netlist, no mismatch). Two mismatch samples gave -0.28 mV and 4.61 mV.
+The wiring capacitance per net, counted with its couplings, is 4.25 fF on FN
+and on FP, 4.13 fF on LN and 4.16 fF on LP (difference 0.04 fF), 4.16 fF on
+CLKI, 3.82 fF on DEC, 3.08 fF on DECB and 2.82 fF on TAIL. The systematic
+offset is 0.07 mV at tt and 0.10 mV at ss_cold and 105 C. Before the gate
+capacitors it was 0.015 mV at tt, with 3.44 fF on FN and on FP.
 
 The energy bench decides at +1 mV, so its figure also follows the systematic
 offset, because a decision at a smaller net input takes longer. While the
@@ -194,12 +193,13 @@ spent 124 fJ at tt, and one with 0.04 mV on nearly the same wiring spent
 beside it.
 
 Against the schematic, which carries no wire load, the drawn comparator
-compares as follows:
+compares as follows (schematic figures from ``signoff sim --schematic`` on
+2026-12-25):
 
 ==============================  ==========  ==========
 Bench at the corner             Schematic   Extracted
 ==============================  ==========  ==========
-comparator_delay, tt            2.5 ns      3.4 ns
-comparator_delay, ss_cold       4.0 ns      5.6 ns
-comparator_energy, tt           83 fJ       119 fJ
+comparator_delay, tt            3.9 ns      4.8 ns
+comparator_delay, ss_cold       6.1 ns      7.6 ns
+comparator_energy, tt           105 fJ      141 fJ
 ==============================  ==========  ==========

@@ -1,0 +1,396 @@
+PLETA datasheet
+===============
+
+PLETA is a 10-bit, 100 kS/s successive-approximation ADC for on-die telemetry
+on IHP SG13G2 (sg13_lv devices). It converts a differential input of +-1.0 V
+full scale around 0.5 V into an offset-binary code once every twelve cycles of
+a 1.2 MHz clock, from one 1.2 V supply (1.08 to 1.32 V) and a 1.0 V reference,
+over 0 to 105 C. One LSB is 1.95 mV. The converter draws about 0.8 uW from the
+supply and the reference at 100 kS/s, and its logic about 1.6 uW more.
+
+The input is sampled on the bottom plates of two binary-weighted cap_cmim
+arrays while their top plates are held at mid-supply. The arrays then switch
+between VREF and VSS under the SAR logic, and a double-tail dynamic comparator
+with a source-driven latch reads the two top plates once a bit. A test mode
+connects the comparator straight to the input pins and clocks it every cycle,
+so that its offset can be measured on the tester.
+
+Block diagram
+-------------
+
+::
+
+   VINP ──┬─[sampler]── VSP ──[cdac P: 512..1 + dummy]── TOPP ──┬─[testmux]── CMPP ─┐
+          │                         │ DN[9:0]                    │                    [comparator]── Q ──┐
+   VINN ──┼─[sampler]── VSN ──[cdac N]────────────────── TOPN ──┼─[testmux]── CMPN ─┘      ▲ CLKC      │
+          │                         │ DP[9:0]     [topswitch]── VCM ──[vcm]                 │           │
+          └──── test path ─────────────────────────────────────────┘                        │           │
+   CLK, RST_N, TEST ──────────────[sar logic: SMPB SMPT DP DN CLKC DOUT DONE CMP]────────────┴───────────┘
+
+Pins
+----
+
+=============  ============  =====================================================
+Pin            Direction     Function
+=============  ============  =====================================================
+VDDA           supply        1.2 V analog supply, 1.08 to 1.32 V
+VDDD           supply        logic supply, the same 1.2 V on its own pin
+VSS            ground        common ground and substrate
+VREF           input         1.0 V reference, the supply of the bottom-plate drivers
+VINP, VINN     analog input  +-1.0 V differential around 0.5 V, each pin within
+                             0 to 1.0 V. In test mode, around VDDA/2
+CLK            input         1.2 MHz clock
+RST_N          input         asynchronous reset, active low
+TEST           input         test mode, synchronised inside
+DOUT[9:0]      output        offset-binary code
+DONE           output        high for one cycle when DOUT changes
+CMP            output        the comparator decision, every cycle in test mode
+=============  ============  =====================================================
+
+The inputs should be driven through at most 1 kOhm each, the source impedance
+of every bench below. Each input pin charges about 2.2 pF of array while it tracks.
+
+Timing
+------
+
+A conversion takes twelve CLK cycles, so DOUT updates at 100 kS/s. Cycle k runs
+from rising edge k to the next.
+
+==========  ================================================================
+Cycle       Operation
+==========  ================================================================
+11, 0       The arrays track the input. The top plates open at the falling
+            edge in cycle 0, which is the sampling instant.
+1 to 10     One trial bit a cycle, from the MSB down. The comparator decides
+            in the second half of each cycle (CLKC high), and the logic
+            takes its decision at the next rising edge.
+10 to 11    The rising edge that starts cycle 11 registers bit 0, loads
+            DOUT and raises DONE for one cycle.
+==========  ================================================================
+
+DOUT is valid from the rising edge that raises DONE until the same edge twelve
+cycles later, so it can be read at the falling edge in DONE's cycle or at the
+next rising edge. The sample that DOUT holds was taken 10.5 cycles (8.75 us)
+before DONE rises.
+
+The transfer is offset binary. An ideal converter reads 511 at 0 V, because the
+code edges lie half an LSB below those of the rounding transfer, and +0.3 V
+reads 665. Inputs beyond full scale read 0 or 1023.
+
+RST_N low clears the logic at once, whatever the clock does. The first
+conversion starts at the first rising CLK edge after RST_N rises and its DONE
+follows twelve cycles later.
+
+Test mode
+---------
+
+TEST is synchronised by two flip-flops, and the converter enters or leaves
+test mode only at the start of cycle 11, so a conversion under way always
+finishes on its own top plates, and the first conversion after test mode
+samples afresh. In test mode the DAC is held at mid-code, the top-plate
+switches stay open, the comparator reads VINP against VINN through the test
+multiplexer, it is clocked in every cycle, and CMP shows its decision from the
+rising CLK edge after it. DONE stays low. The pins should sit around VDDA/2,
+the comparator's common mode in normal operation. A stepped search of the input
+for the point where CMP flips gives the comparator's offset within 1 mV.
+
+Power-up
+--------
+
+VCM, the mid-supply level of the top plates, comes from a 4.4 MOhm rhigh
+divider with about 15 pF of decoupling, a time constant of about 16 us by hand.
+The recorded power-up (``make record-powerup``, transistors with the extracted
+comparator, tt, 2026-12-25) ramps VDDA, VDDD, VREF and a +0.3 V input from 0
+in 10 us and releases RST_N 1 us after the ramp.
+
+==========  ========  ======  =========
+Conversion  DONE      Code    VCM
+==========  ========  ======  =========
+1           20.93 us  668     0.380 V
+2           30.93 us  665     0.457 V
+3           40.93 us  665     0.507 V
+20          210.9 us  665     0.600 V
+==========  ========  ======  =========
+
+The first conversion reads 3 LSB high and every later one the settled code,
+although VCM takes far longer to settle (a time constant of about 24 us in
+this run, fitted from 30 to 160 us, where the DAC's top plates load the
+divider as well). The sampled charge is differential, so the common mode of
+the top plates matters only through the comparator's offset. The first
+conversion after power-up should be discarded.
+
+Characteristics
+---------------
+
+Every figure below comes from one run of ``.ci/run`` (``make test``) in a clean
+clone of commit a8e0df5 on 2026-12-25, unless the row names a recorded run. The
+corners are tt (27 C, 1.2 V), ss_cold (slow devices and passives, 0 C,
+1.08 V) and ff_hot (fast, 105 C, 1.32 V), each with VREF at 1.0 V. The Source
+column says what was simulated. Extracted means the converter on transistors
+with the drawn comparator extracted by Magic (wiring capacitance) and every
+other analog block from its schematic with estimated wire loads. Model means
+the real-number model of doc/model.rst, with its offset, noise and capacitor
+weights taken from block simulations of the extracted converter at the same
+corner and sample. Samples are fixed-seed mismatch draws of every transistor,
+resistor and capacitor.
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 22 18 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - dc_levels, eight DC levels, worst error after the offset at mid-code
+     - at most 2 LSB
+     - 0 LSB
+     - tt, ss_cold, ff_hot
+     - extracted
+   * - function_typical, the same at typical
+     - at most 2 LSB
+     - 0 LSB
+     - tt
+     - extracted
+   * - decision_time, comparator at 1 mV
+     - at most 100 ns
+     - 7.59 ns at 0 C, 8.39 ns at 105 C
+     - ss_cold
+     - extracted
+   * - comparator_energy, per decision
+     - at most 150 fJ
+     - 140.6 fJ
+     - tt
+     - extracted
+   * - offset_sigma, comparator
+     - at most 6 mV
+     - 3.07 mV
+     - tt, 30 samples
+     - extracted
+   * - testmode_trip, test-mode trip less the comparator's offset
+     - at most 1 mV
+     - 0.28 mV worst
+     - tt, ss_cold, ff_hot, 3 samples each
+     - extracted
+   * - power, VDDA and VREF at 100 kS/s
+     - at most 4 uW
+     - 0.784 uW (VDDA 0.474, VREF 0.310)
+     - tt, input +0.3 V
+     - extracted, logic as gates
+   * - logic_power, VDDD at 100 kS/s
+     - no limit
+     - 1.59 uW
+     - tt
+     - the flow's gates on transistors
+   * - sndr, coherent 9.985 kHz sine at -0.5 dBFS, 4096 points
+     - at least 55 dB
+     - 58.56 dB worst (58.56 to 58.80)
+     - tt, 5 samples
+     - model
+   * - sndr_stretch (stretch row)
+     - at least 57 dB
+     - 58.56 dB worst
+     - tt, 5 samples
+     - model
+   * - comparator_noise (stretch row), an estimate from .noise
+     - at most 0.35 LSB
+     - 0.27 LSB (0.53 mV)
+     - tt at 105 C
+     - extracted
+   * - model_match, model codes against the transistors, eight DC inputs
+     - at most 1 LSB
+     - 0 LSB
+     - tt
+     - model and extracted
+   * - logic_bench, failures of the self-checking bench
+     - 0
+     - 0 of 5886 checks
+     - no corner
+     - RTL around the model
+   * - logic_reset, outputs unknown after reset
+     - 0
+     - 0
+     - no corner
+     - RTL around the model
+   * - flow_route, routing violations
+     - 0
+     - 0
+     - stock flow
+     - routed gates
+   * - flow_setup_slow, flow_hold_slow, with a 5 % derate
+     - at least 0 ns
+     - 207.33 ns, 0.369 ns
+     - slow Liberty (1.08 V, 125 C)
+     - routed gates
+   * - flow_setup_fast, flow_hold_fast, with a 5 % derate
+     - at least 0 ns
+     - 207.85 ns, 0.097 ns
+     - fast Liberty (1.32 V, -40 C)
+     - routed gates
+
+Rows of our own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 22 18 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
+   * - dc_levels_mismatch, eight DC levels with mismatch drawn
+     - at most 2 LSB
+     - 0 LSB
+     - tt, 3 samples
+     - extracted
+   * - dc_levels_low_supply, eight DC levels
+     - at most 2 LSB
+     - 0 LSB
+     - ff_hot at 1.08 V
+     - extracted
+   * - dc_ends_low_supply, 0 V, +-0.96 V and +-0.99 V
+     - at most 2 LSB
+     - 1 LSB (codes 511, 1002, 19, 1018, 4)
+     - ff_hot at 1.08 V
+     - extracted
+   * - sampling_settling, full-scale step and 1.25 us of tracking
+     - at most 0.25 LSB
+     - 0.018 LSB worst
+     - tt, ss_cold, ff_hot
+     - extracted comparator as load
+   * - dac_transfer, top-plate difference against the ideal, after gain
+     - at most 0.25 LSB
+     - 0.020 LSB worst
+     - tt, ss_cold, ff_hot
+     - extracted comparator as load
+   * - top_plate_droop, first trial code held for 8 us
+     - at most 0.25 LSB
+     - 0.034, 0.010, 0.217 LSB
+     - tt, ss_cold, ff_hot
+     - extracted comparator as load
+   * - top_plate_droop_low_supply
+     - at most 0.25 LSB
+     - 0.538 LSB, unmet
+     - ff_hot at 1.08 V
+     - extracted comparator as load
+   * - comparator_single_evaluation, evaluations a CLKC pulse
+     - exactly 1
+     - 1
+     - tt, ss_cold, ff_hot
+     - extracted
+   * - comparator_polarity, wrong decisions at +-1 mV and +-0.2 mV
+     - 0
+     - 0
+     - ss_cold at 0 and 105 C
+     - extracted
+   * - comparator_memory, trip after +50 mV less after -50 mV
+     - at most 0.1 mV
+     - 0 mV
+     - tt
+     - extracted
+   * - testmode_change_codes, TEST raised in cycle 2 at +0.3 V
+     - at most 1 LSB
+     - 0 LSB
+     - tt
+     - extracted
+   * - testmode_change_span, TESTEN high for TEST held across one cycle 11
+     - 12 cycles
+     - 12 cycles
+     - tt
+     - extracted
+   * - logic_cosim, co-simulated logic against its cycle table
+     - 0 errors
+     - 0
+     - tt, ss_cold, ff_hot
+     - extracted
+   * - flow_gating, CLKC gating check (setup, hold)
+     - at least 0 ns
+     - 415.6 ns, 0.614 ns (slow); 416.2 ns, 0.208 ns (fast)
+     - both Liberty corners
+     - routed gates
+
+The drawn comparator alone (signoff/pleta_comparator.toml, same run) passes
+the kit's DRC deck and LVS (42 devices, 7 ports) and decides at 1 mV in
+4.84 ns at tt, 7.58 ns at ss_cold and 4.13 ns at ff_hot. Its energy is
+112.9 fJ at ss_cold and 249.1 fJ at ff_hot, against 140.6 fJ at tt where the
+row is judged. At ff_hot the comparator's gates draw 37 pA from a held top
+plate, which is part of the droop above.
+
+Main curves
+-----------
+
+.. image:: comparator_delay.png
+
+The comparator's delay from CLKC to Q against its input at ss_cold, 1.08 V,
+on the extracted netlist, with 1 kOhm sources and the top-plate capacitance
+(``make record-delay-curve``, 2026-12-25). Below 10 mV the delay grows by
+about 1 ns a decade of input, and 1 mV takes 7.6 ns at 0 C and 8.4 ns at
+105 C. Below about 0.2 mV the comparator's systematic offset, 0.10 mV at
+105 C (comparator_offset without mismatch, ``signoff sim`` on the same day),
+sets the sign, so the curve starts at 0.3 mV.
+
+.. image:: model_spectrum.png
+
+The model's spectrum for the sine of the sndr row at tt without mismatch,
+59.0 dB SNDR and 83.5 dB SFDR (``make record-model-spectrum``, 2026-12-25).
+On the five samples the SNDR is 58.6 to 58.8 dB and the SFDR 76 to 83 dB. The
+floor is the comparator noise, 0.47 mV rms at the top plates.
+
+.. image:: model_linearity.png
+
+The model's DNL and INL by a code-density test of 262144 conversions at tt
+without mismatch (``make record-model-linearity``, 2026-12-25): worst DNL
+0.15 LSB and INL 0.11 LSB, and no missing code. Over the five samples the worst
+DNL is 0.34 LSB and the worst INL 0.26 LSB, at the major carries of bits 9 and
+8 (doc/model_records.rst).
+
+.. image:: pleta_comparator_layout.png
+
+The comparator as drawn by layout/pleta_comparator.py (doc/layout.rst).
+
+Area
+----
+
+Only the comparator is drawn, 13.56 um by 21.35 um (289.5 um2). The rest of
+the macro is estimated from its schematics and the flow run of the CI run
+above. The estimate assumes a pitch of 2.5 um for each DAC unit, with its
+Metal5 bottom plate, strap and spacing, and 60 % utilisation for the logic.
+
+===================================  =============  ========================================
+Block                                Area (um2)     Basis
+===================================  =============  ========================================
+Comparator                           290            drawn
+DAC arrays, 2 x 1025 units           12,800         1.14 um cap_cmim at a 2.5 um pitch
+Bit switches and drivers             600            estimate from the device sizes
+VCM decoupling, 4 x 50 um cap_cmim   10,400         capacitors with 1 um margins
+VCM divider (rhigh)                  300            two 45 um resistors with bends
+Test-path capacitors                 300            two 11.5 um cap_cmim
+Sampler, top switches, multiplexer   300            estimate from the device sizes
+Logic                                5,600          3,335 um2 of cells (stock flow) at 60 %
+Total                                about 31,000   0.03 mm2, before routing between blocks
+===================================  =============  ========================================
+
+Not yet met
+-----------
+
+One row of our own is missed. With VDDA at 1.08 V at the fast corner and
+105 C, a held top plate droops by 0.538 LSB over a conversion against our own
+limit of 0.25 LSB (top_plate_droop_low_supply). The off NMOS stack of the top
+switch leaks into the lower plate, and a smaller switch would lose settling
+at ss_cold. Three attempts are recorded in doc/failures.rst. The conversion
+there still meets the specification: the eight DC levels convert with 0 LSB of
+error and the codes near both ends of full scale with 1 LSB.
+
+The split of the offset sigma by device group (a review record) leaves out the
+kit's width and length draws, which stalled ngspice in the split decks. Both
+items are listed in signoff/pending.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the comparator noise is an estimate from .noise of the preamp
+held at its firing point, integrated up to 1/(2 T_OD), and the transistor
+benches convert without noise. The model adds that noise at the comparator's
+input, and model_match runs the model without it, as the transistors run.

@@ -24,35 +24,41 @@ dynamic comparator with a source-driven latch reads the top plates once a bit.
 ## Results
 
 The comparator is drawn (layout/pleta_comparator.py, 13.56 x 21.35 um) and
-every bench of signoff/pleta.toml runs its extracted netlist (Magic, wiring
-capacitance only), with the other blocks from their schematics. All figures
-below come from one run of `.ci/run`, which runs `make test`, in a clean clone
-of commit f6dafd6 on 2026-12-25 with CI's settings (an empty HOME and CI=true).
-It took 16 minutes 40 seconds on 8 cores and exited 0. signoff/pleta.toml
-ended SIGNOFF OPEN, 20 of 30 spec items passed and every failure on the pending
-list, and signoff/pleta_comparator.toml ended SIGNOFF PASS. In the Source
-column, "extracted" means the drawn comparator, alone or inside the converter
-with the other blocks from their schematics. signoff's values.csv labels every
-row "schematic" in its netlist column, but each run's cells.spice holds the
-comparator as extracted by Magic. A second run of `.ci/run` in a clean clone of
-commit f3a9903, which changes a test, the form of the kit-rule code, the
-Makefile's order and comments but no
-circuit or bench, gave every figure of both configurations unchanged, with the
-same verdicts, in 13 minutes 55 seconds on an otherwise idle machine.
+every transistor bench of signoff/pleta.toml runs its extracted netlist
+(Magic, wiring capacitance only), with the other blocks from their schematics.
+The real-number model (model/, doc/model.rst) takes its comparator offset,
+comparator noise and capacitor weights from block simulations of that
+converter at the same corner and sample. All figures below come from one run
+of `.ci/run`, which runs `make test`, in a clean clone of commit a8e0df5 on
+2026-12-25 with CI's settings (an empty HOME and CI=true). It took 20 minutes
+36 seconds on 8 cores and exited 0. signoff/pleta.toml ended SIGNOFF OPEN, 33
+of 34 spec items passed and the one failure on the pending list, with all
+three planted faults caught, and signoff/pleta_comparator.toml ended SIGNOFF
+PASS. In the Source column, "extracted" means the drawn comparator, alone or
+inside the converter with the other blocks from their schematics. signoff's
+values.csv labels the transistor rows "schematic" in its netlist column, but
+each run's cells.spice holds the comparator as extracted by Magic. The
+datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figures.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | dc_levels: eight levels, error after the mid-code offset | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted |
 | function_typical | at most 2 LSB | 0 LSB | tt | extracted |
-| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.41 mV worst | tt, ss_cold, ff_hot, 3 samples each | extracted |
-| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.75 uW | tt | extracted |
-| decision_time at 1 mV | at most 100 ns | 5.62 ns (0 C), 6.19 ns (105 C) | ss_cold | extracted |
-| comparator_energy | at most 150 fJ | 118.6 fJ | tt | extracted |
-| offset_sigma | at most 6 mV | 3.05 mV | tt, 30 samples | extracted |
-| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.51 LSB, unmet | tt at 105 C | extracted |
-| logic_power (stretch, no limit) | | not measured | | needs the flow's gate netlist |
-| model_match, sndr, sndr_stretch | | not built | | the model comes later |
-| logic_bench, logic_reset, flow rows | | not built | | the bench and the flow come later |
+| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.28 mV worst | tt, ss_cold, ff_hot, 3 samples each | extracted |
+| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.784 uW | tt | extracted, logic as gates |
+| logic_power (stretch, no limit) | | 1.59 uW | tt | the flow's gates on transistors |
+| decision_time at 1 mV | at most 100 ns | 7.59 ns (0 C), 8.39 ns (105 C) | ss_cold | extracted |
+| comparator_energy | at most 150 fJ | 140.6 fJ | tt | extracted |
+| offset_sigma | at most 6 mV | 3.07 mV | tt, 30 samples | extracted |
+| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.27 LSB | tt at 105 C | extracted |
+| model_match: model codes against the transistors, eight DC inputs | at most 1 LSB | 0 LSB | tt | model and extracted |
+| sndr: coherent 9.985 kHz sine, -0.5 dBFS, 4096 points | at least 55 dB | 58.56 dB worst (58.56 to 58.80) | tt, 5 samples | model |
+| sndr_stretch | at least 57 dB | 58.56 dB worst | tt, 5 samples | model |
+| logic_bench: failures of the self-checking bench | 0 | 0 of 5886 checks | no corner | RTL around the model |
+| logic_reset: outputs unknown after reset | 0 | 0 | no corner | RTL around the model |
+| flow_route: routing violations | 0 | 0 | stock flow | routed gates |
+| flow_setup_slow, flow_hold_slow (5 % derate) | at least 0 ns | 207.33 ns, 0.369 ns | slow Liberty | routed gates |
+| flow_setup_fast, flow_hold_fast (5 % derate) | at least 0 ns | 207.85 ns, 0.097 ns | fast Liberty | routed gates |
 
 The project's own rows came out of the same run:
 
@@ -71,47 +77,58 @@ The project's own rows came out of the same run:
 | top_plate_droop (first trial code held for 8 us) | at most 0.25 LSB | 0.034 (tt), 0.010 (ss_cold), 0.217 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted comparator as load |
 | top_plate_droop_low_supply | at most 0.25 LSB | 0.538 LSB, unmet | ff_hot at 1.08 V | extracted comparator as load |
 | logic_cosim (the co-simulated logic against its cycle table) | 0 errors | 0 | tt, ss_cold, ff_hot | extracted |
-| comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 3.0 to 5.6 ns | tt, ss_cold, ff_hot | extracted |
+| flow_gating_setup/hold_slow/fast (CLKC gating check, 5 % derate) | at least 0 ns | 415.6, 0.614 (slow); 416.2, 0.208 ns (fast) | both Liberty corners | routed gates |
+| comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 4.84 (tt), 7.58 (ss_cold), 4.13 ns (ff_hot) | tt, ss_cold, ff_hot | extracted |
 
 The drawn comparator alone (signoff/pleta_comparator.toml) has no DRC error in
-the kit's deck, matches its schematic in LVS (40 devices, 7 ports), covers
-289.5 um2 and carries 35.3 fF of wiring. Our own check of LU.b and the
-wide-metal spacing (`make kit-rules`) finds no violation in it. Both planted
-faults (tests/faults/) are caught: the decided latch cleared on the wrong clock
-phase makes comparator_energy fail, and a wrong drain on the input quad makes
-LVS fail. Open items, with their best figures and reasons, are listed in
-[signoff/pending](signoff/pending), which `make test` prints at the end. The
-design is described in [doc/design.rst](doc/design.rst) and the layout in
-[doc/layout.rst](doc/layout.rst). The review of the plan and of the first cut
-is in [doc/design_review.rst](doc/design_review.rst), the failures met while
-building it in [doc/failures.rst](doc/failures.rst), and the recorded runs in
-[doc/comparator_records.rst](doc/comparator_records.rst),
-[doc/sampling_records.rst](doc/sampling_records.rst) and
+the kit's deck, matches its schematic in LVS (42 devices, 7 ports) and covers
+289.5 um2. Our own check of LU.b and the wide-metal spacing (`make kit-rules`)
+finds no violation in it. The four planted faults (tests/faults/) are caught:
+the decided latch cleared on the wrong clock phase makes comparator_energy
+fail (15.7 pJ), the DAC generator that leaves one unit out of every bit drops
+the model's SNDR to 48.2 to 48.4 dB on the five samples, a SAR mask that keeps a rejected trial bit makes
+logic_bench fail, and a wrong drain on the input quad makes LVS fail. The one
+unmet row, with its best figure and reason, is listed in
+[signoff/pending](signoff/pending), which `make test` prints at the end, with
+a partial review record. The design is described in
+[doc/design.rst](doc/design.rst), the model in [doc/model.rst](doc/model.rst)
+and the layout in [doc/layout.rst](doc/layout.rst). The review of the plan
+and of the first cut is in [doc/design_review.rst](doc/design_review.rst), the
+failures met while building it in [doc/failures.rst](doc/failures.rst), and
+the recorded runs in [doc/comparator_records.rst](doc/comparator_records.rst),
+[doc/sampling_records.rst](doc/sampling_records.rst),
+[doc/model_records.rst](doc/model_records.rst) and
 [doc/corner_crossings.rst](doc/corner_crossings.rst).
 
 ## Use
 
     make          # Python environment, logic, comparator layout, then the eight DC levels at typical
     make test     # unit tests, our kit-rule check of the comparator layout, signoff run of both configurations
+    make model    # the real-number model and its harness, built with Icarus into build/model
+    make flow     # the conversion control through the stock OpenROAD flow, into build/flow
+    make plots    # the datasheet's plots, from the recorded runs below
 
-Both commands set themselves up. The Python packages of requirements.txt go
-into a virtual environment under build/venv, made from the kit's Python
-(`$PYTHON_EXE`) so that klayout.db is there too. `.ci/run` installs the system
-packages and then runs `make test`. Recorded runs that are too long for CI
-have their own targets (`make record-crossings`, `record-energy-split`,
-`record-offset-cm`, `record-offset-split`, `record-sine`, `record-ends`), and
-their results are written up in doc/.
+Both of the first two commands set themselves up. The Python packages of
+requirements.txt go into a virtual environment under build/venv, made from
+the kit's Python (`$PYTHON_EXE`) so that klayout.db is there too. `.ci/run`
+installs the system packages and then runs `make test`. Recorded runs that are
+too long for CI have their own targets (`make record-crossings`,
+`record-energy-split`, `record-offset-cm`, `record-offset-split`,
+`record-sine`, `record-ends`, `record-model-spectrum`,
+`record-model-linearity`, `record-powerup`, `record-delay-curve`), and their
+results are written up in doc/.
 
 ## Tools
 
 | Tool | What for |
 |---|---|
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
-| ngspice 45 with XSPICE and d_cosim | every bench, with the kit's PSP models through OSDI |
-| Icarus Verilog 13 | the SAR logic, in its testbench and inside ngspice through d_cosim |
+| ngspice 45 with XSPICE and d_cosim | every transistor bench, with the kit's PSP models through OSDI |
+| Icarus Verilog 13 | the SAR logic inside ngspice through d_cosim, the real-number model, the logic bench and the reset test |
+| Yosys, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME` | the conversion control on sg13g2_stdcell, and the gate netlist of the power bench |
 | KLayout with its Python module | the comparator layout script and our kit-rule check |
-| IHP SG13G2 PDK under `$PDK_ROOT` | device models, PCells, DRC deck and standard cells |
-| Python 3 with numpy, scipy and pytest | the measurements in `pleta/` and their tests, in build/venv |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, PCells, DRC deck, standard cells and their netlists |
+| Python 3 with numpy, scipy, pytest and matplotlib | the measurements in `pleta/` and their tests, and the datasheet's plots, in build/venv |
 
 ## Layout of the repository
 
@@ -119,39 +136,45 @@ their results are written up in doc/.
 |---|---|
 | spice/ | one subcircuit a file: comparator, sampler, DAC array (written by pleta_cdac.py), top switches, VCM, test multiplexer, the logic's d_cosim wrapper and the top level |
 | rtl/ | the SAR conversion control in SystemVerilog, and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model around the same RTL, and its harness for code lists |
+| flow/ | the stock flow's configuration, constraints and the per-corner slack script |
 | layout/ | the comparator layout script (klayout.db and the kit's PCells) and its picture |
-| benches/ | plain ngspice decks, one a figure, and the test-mode template |
-| pleta/ | measurements in Python, run after the decks, and our check of two kit rules (LU.b, wide-metal spacing) |
+| benches/ | plain ngspice decks, one a figure, their templates, and the Icarus benches of the logic around the model |
+| pleta/ | measurements and command benches in Python (model parameters, SNDR, flow, gate netlist), and our check of two kit rules (LU.b, wide-metal spacing) |
 | records/ | configurations of the recorded runs outside CI |
-| tests/ | pytest tests of the measurements, the logic testbench, test cases and planted faults |
+| tests/ | pytest tests of the measurements, test cases and planted faults |
 | signoff/ | the sign-off configurations (the converter, and the drawn comparator alone), the locked limits and the pending list |
-| doc/ | the design, the review of the plan and the design failures met so far |
+| doc/ | the datasheet and its plots (doc/plots.py), the design, the model, the layout, the review of the plan, the design failures and the recorded runs |
 
 ## Run times
 
-The whole of `make test` took 16 minutes 40 seconds on 8 cores in the run
+The whole of `make test` took 20 minutes 36 seconds on 8 cores in the run
 above (Python environment, pytest, the layout and our kit-rule check in under
-a minute, signoff/pleta.toml 15 minutes for its benches and 69 seconds for
-its planted fault, signoff/pleta_comparator.toml under a minute). signoff runs
-the benches in parallel, so each figure below is the wall time of one ngspice
-run on one thread while the other cores were busy. One more single-thread
-simulation outside CI (the offset split record) shared the machine during the
-whole run. Longest first:
+a minute, signoff/pleta.toml 14 minutes for its benches and 6 minutes for its
+three planted faults, signoff/pleta_comparator.toml under a minute). signoff
+runs the benches in parallel, so each figure below is the wall time of one run
+on one thread while the other cores were busy. Longest first:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| dc_levels (nine conversions, 92 us) | 7 | 4.0 to 5.2 minutes |
-| comparator_memory | 1 | 3.1 minutes |
-| power (five conversions, 51 us) | 1 | 2.8 minutes |
-| dc_ends (five conversions) | 1 | 2.5 minutes |
-| testmode_change (42 us) | 1 | 2.4 minutes |
-| testmode (both decks, one sample) | 9 | 1.5 to 1.7 minutes |
-| comparator_offset (one sample) | 30 | 1.2 to 1.5 minutes |
-| comparator_energy | 3 | 1.4 minutes |
-| sampling (43 us) | 4 | 0.4 to 0.5 minutes |
-| comparator_noise | 1 | 0.3 minutes |
-| comparator_delay (one run a temperature) | 2 | 0.2 to 0.3 minutes |
-| logic_smoke | 3 | 0.2 minutes |
+| power (one conversion after the first, logic as gates) | 1 | 5.9 minutes |
+| model_match (a converter transient and the block simulations) | 1 | 5.7 minutes |
+| dc_levels (nine conversions, 92 us) | 7 | 3.5 to 4.1 minutes |
+| comparator_memory | 1 | 2.3 minutes |
+| model_sndr (block simulations and 4096 conversions of the model) | 5 | 1.9 minutes |
+| dc_ends (five conversions) | 1 | 1.9 minutes |
+| testmode_change (42 us) | 1 | 1.7 minutes |
+| testmode (both decks, one sample) | 9 | 1.2 to 1.5 minutes |
+| logic_flow (synthesis to routing, then timing at two corners) | 1 | 1.4 minutes |
+| comparator_energy | 3 | 1.1 to 1.2 minutes |
+| comparator_offset (one sample) | 30 | 1.0 minutes |
+| sampling (43 us) | 4 | 0.3 minutes |
+| comparator_noise | 1 | 0.2 minutes |
+| comparator_delay (one run a temperature) | 2 | 0.2 minutes |
+| logic_smoke | 3 | 0.1 to 0.2 minutes |
+| logic_bench, logic_reset | 1 each | a few seconds |
 
-Every whole-converter run now stays under the plan's 5 minutes on one thread
-except the longest dc_levels run, at 5.2 minutes under full load.
+The two longest runs exceed the plan's 5 minutes a whole-converter run on one
+thread. The power bench simulates the synthesised logic as gates on transistors,
+and model_match adds its block simulations to a converter transient. The
+whole run stays within the 30 minute CI target.
