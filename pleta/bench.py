@@ -1,5 +1,6 @@
 """What every post script shares: the run folder, the corner and the printout."""
 
+import argparse
 import os
 import sys
 
@@ -26,6 +27,15 @@ def corner_value(name):
         raise MeasurementError(f"SIGNOFF_{name.upper()} is not a number") from error
 
 
+def command_netlist():
+    """The run folder, header and cell netlist of a command bench, with the cells' text."""
+    rundir = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    cells = environment("SIGNOFF_NETLIST")
+    with open(cells) as handle:
+        return rundir, header, cells, handle.read()
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -38,3 +48,11 @@ def main(measure):
     except MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main_choice(measures, description, arguments=None):
+    """Run the measurement that the first argument names."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("name", choices=sorted(measures))
+    options = parser.parse_args(arguments)
+    main(measures[options.name])

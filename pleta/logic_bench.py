@@ -1,6 +1,5 @@
 """Icarus benches of the conversion control around the model, compiled from source."""
 
-import argparse
 import os
 import re
 import subprocess
@@ -65,10 +64,7 @@ def measure(name):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("name", choices=sorted(BENCHES))
-    options = parser.parse_args(arguments)
-    bench.main(lambda: measure(options.name))
+    bench.main_choice({name: (lambda name=name: measure(name)) for name in BENCHES}, __doc__, arguments)
 
 
 if __name__ == "__main__":

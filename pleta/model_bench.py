@@ -1,6 +1,5 @@
 """Model benches: SNDR on the model, and the model's DC codes against the transistors."""
 
-import argparse
 import os
 import re
 import subprocess
@@ -139,11 +138,7 @@ def compare(levels, transistor, model):
 
 def measure_match():
     root = os.getcwd()
-    rundir = bench.environment("SIGNOFF_DIR")
-    header = bench.environment("SIGNOFF_HEADER")
-    cells = bench.environment("SIGNOFF_NETLIST")
-    with open(cells) as handle:
-        cell_text = handle.read()
+    rundir, header, cells, cell_text = bench.command_netlist()
     parameters, figures = model_params.measure_blocks(rundir, root)
     levels, transistor = transistor_levels(root, rundir, header, cells, cell_text, parameters["vdd"])
 
@@ -161,10 +156,7 @@ def measure_match():
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["sndr", "match"])
-    options = parser.parse_args(arguments)
-    bench.main(measure_sndr if options.bench == "sndr" else measure_match)
+    bench.main_choice({"sndr": measure_sndr, "match": measure_match}, __doc__, arguments)
 
 
 if __name__ == "__main__":

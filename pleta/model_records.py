@@ -1,6 +1,5 @@
 """Long records on the model: code-density linearity and the spectrum of the SNDR sine."""
 
-import argparse
 import math
 import os
 
@@ -106,10 +105,7 @@ def spectrum():
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["linearity", "spectrum"])
-    options = parser.parse_args(arguments)
-    bench.main(linearity if options.record == "linearity" else spectrum)
+    bench.main_choice({"linearity": linearity, "spectrum": spectrum}, __doc__, arguments)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import sys
 
 from . import bench, netlist
 from .waveform import MeasurementError
@@ -130,11 +129,7 @@ def trip_error(trip, offset):
 
 def measure():
     root = os.getcwd()
-    rundir = bench.environment("SIGNOFF_DIR")
-    header = bench.environment("SIGNOFF_HEADER")
-    cells = bench.environment("SIGNOFF_NETLIST")
-    with open(cells) as handle:
-        cell_text = handle.read()
+    rundir, header, cells, cell_text = bench.command_netlist()
     devices = netlist.mos_paths(cell_text, "pleta_comparator")
     if not devices:
         raise MeasurementError("the comparator has no kit MOS devices")
