@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import subprocess
 import sys
 
 from .waveform import MeasurementError
@@ -34,6 +35,21 @@ def command_netlist():
     cells = environment("SIGNOFF_NETLIST")
     with open(cells) as handle:
         return rundir, header, cells, handle.read()
+
+
+def run_logged(command, log, cwd, timeout, environment=None):
+    """Run a tool with its output in a log; any failure to finish or a non-zero exit is an error."""
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(command, cwd=cwd, env=environment, stdout=handle,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise MeasurementError(f"{command[0]} did not finish: {error}, see {log}") from error
+    with open(log) as handle:
+        text = handle.read()
+    if result.returncode != 0:
+        raise MeasurementError(f"{command[0]} exited {result.returncode}, see {log}")
+    return text
 
 
 def report(figures):

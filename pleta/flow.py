@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import subprocess
 
 from . import bench
 from .waveform import MeasurementError
@@ -27,14 +26,7 @@ def folders(work):
 
 
 def run(command, log, cwd, environment, timeout):
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=cwd, env=environment, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise MeasurementError(f"{command[0]} timed out after {timeout} s, see {log}") from error
-    if result.returncode != 0:
-        raise MeasurementError(f"{command[0]} exited {result.returncode}, see {log}")
+    return bench.run_logged(command, log, cwd, timeout, environment)
 
 
 def make(root, rundir, targets, log):

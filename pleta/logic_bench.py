@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 
 from . import bench
@@ -34,16 +33,7 @@ def parse_summary(text, names, counted):
 
 
 def run(command, log, cwd):
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise MeasurementError(f"{command[0]} did not finish: {error}") from error
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise MeasurementError(f"{command[0]} exited {result.returncode}, see {log}")
-    return text
+    return bench.run_logged(command, log, cwd, TIMEOUT)
 
 
 def measure(name):

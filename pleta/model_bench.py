@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 
 import numpy as np
 
@@ -15,14 +14,7 @@ TIMEOUT = 1500
 
 
 def run(command, rundir, log):
-    with open(os.path.join(rundir, log), "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=rundir, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT)
-        except subprocess.TimeoutExpired as error:
-            raise MeasurementError(f"{command[0]} timed out after {TIMEOUT} s") from error
-    if result.returncode != 0:
-        raise MeasurementError(f"{command[0]} exited {result.returncode}, see {log}")
+    return bench.run_logged(command, os.path.join(rundir, log), rundir, TIMEOUT)
 
 
 def compile_model(root, rundir):

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 
 from . import bench, netlist
 from .waveform import MeasurementError
@@ -90,18 +89,7 @@ def write_deck(path, template, values):
 
 
 def run_deck(rundir, deck):
-    log = deck.replace(".sp", ".log")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired as error:
-            raise MeasurementError(f"{deck} timed out after {TIMEOUT} s") from error
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited {result.returncode} on {deck}, see {log}")
-    return text
+    return bench.run_logged(["ngspice", "-b", deck], deck.replace(".sp", ".log"), rundir, TIMEOUT)
 
 
 def parse_log(text, deck):
