@@ -39,6 +39,10 @@ inside the converter with the other blocks from their schematics. signoff's
 values.csv labels the transistor rows "schematic" in its netlist column, but
 each run's cells.spice holds the comparator as extracted by Magic. The
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figures.
+A second run of `.ci/run` in a clean clone of commit ce7cde9, which adds the
+datasheet and docs and moves the command benches' netlist reading and tool
+calls into pleta/bench.py but changes no circuit, bench or limit, gave every
+figure and verdict of both configurations unchanged, in 20 minutes 50 seconds.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
