@@ -10,26 +10,10 @@ module logic_bench;
     localparam real SETTLE_NS = 5.0;
     localparam integer WATCHDOG_CYCLES = 2000;
 
-    logic clk = 1'b0;
-    logic rst_n = 1'bx;
-    logic test = 1'b0;
-    real  vinp = COMMON_MODE;
-    real  vinn = COMMON_MODE;
-    real  vd = 0.0;
+    localparam logic TEST_START = 1'b0;
+    `include "model_harness.svh"
 
-    logic       done, cmp;
-    logic [9:0] dout;
-
-    pleta_model dut (
-        .CLK   (clk),
-        .RST_N (rst_n),
-        .TEST  (test),
-        .VINP  (vinp),
-        .VINN  (vinn),
-        .DOUT  (dout),
-        .DONE  (done),
-        .CMP   (cmp)
-    );
+    real vd = 0.0;
 
     // Logic outputs inside the model
     logic       smpb, smpt, clkc, testen, q;
@@ -46,8 +30,6 @@ module logic_bench;
 
     // Icarus 13 reports $isunknown of a concatenation as 1, so we test a vector
     assign outputs = {smpb, smpt, dp, dn, clkc, testen, dout, done, cmp};
-
-    always #(PERIOD_NS / 2.0) clk = !clk;
 
     // Bookkeeping
     integer checks = 0;

@@ -8,27 +8,8 @@ module logic_reset;
     localparam integer SIGNALS = 13;
     localparam integer WATCHDOG_CYCLES = 400;
 
-    logic clk = 1'b0;
-    logic rst_n = 1'bx;
-    logic test = 1'bx;
-    real  vinp = COMMON_MODE;
-    real  vinn = COMMON_MODE;
-
-    logic       done, cmp;
-    logic [9:0] dout;
-
-    pleta_model dut (
-        .CLK   (clk),
-        .RST_N (rst_n),
-        .TEST  (test),
-        .VINP  (vinp),
-        .VINN  (vinn),
-        .DOUT  (dout),
-        .DONE  (done),
-        .CMP   (cmp)
-    );
-
-    always #(PERIOD_NS / 2.0) clk = !clk;
+    localparam logic TEST_START = 1'bx;
+    `include "model_harness.svh"
 
     // Watched signals
     // Every output of the logic at its own ports, its comparator input and the

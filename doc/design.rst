@@ -44,13 +44,15 @@ current instead, 10 to 12 uA at every corner, so T_OD = 2 V_TN C_L / I_T of
 section 3.2 is set by the tail.
 
 C_L is the capacitance on FN and FP. With only the pair's drains and the wiring
-there, T_OD was 1.2 ns at tt, and the noise estimate of the preamp came to
-0.51 LSB at 105 C, drawn, which held the model's SNDR near 55 dB. A gate
-capacitor of one pair finger (1.7u/0.5u NMOS, source and drain on VSS) on each
-of FN and FP doubles the integration time and halves the noise estimate, for
-22 fJ more a decision. Its gate sits in inversion for as long as FN and FP are
-above V_TN, which is the whole of the integration. The figures are in the
-README.
+there, T_OD was 1.2 ns at tt and 105 C (comparator_noise on the schematic,
+``signoff sim`` on 2026-12-25), and the noise estimate of the preamp came to
+0.51 LSB at 105 C on the extracted comparator (CI run of commit f6dafd6),
+which held the model's SNDR near 55 dB. A gate capacitor of one pair finger
+(1.7u/0.5u NMOS, source and drain on VSS) on each of FN and FP doubles the
+integration time. Extracted, the noise estimate fell to 0.27 LSB and the
+energy rose from 118.6 to 140.6 fJ a decision at tt (CI run of commit
+a8e0df5). Its gate sits in inversion for as long as FN and FP are above V_TN,
+which is the whole of the integration.
 
 Once a latch output has fallen far enough, a decided latch stops the internal
 clock until CLKC falls, so the comparator evaluates exactly once a CLKC pulse
@@ -123,7 +125,8 @@ Start-up
 The VCM divider (1.1 MOhm seen from VCM, about 15 pF) has a time constant of
 about 16 us by hand calculation. Every converter bench of signoff/pleta.toml
 starts from the operating point, with VCM at mid-supply. The power-up itself
-is a recorded run (``make record-powerup``, datasheet): with VDDA, VDDD and
+is a recorded run (``make record-powerup`` at tt on 2026-12-25, the converter
+with the extracted comparator, in the datasheet): with VDDA, VDDD and
 VREF ramped from 0 in 10 us and RST_N released 1 us later, the first
 conversion of +0.3 V reads 668 and every later one the settled 665, while VCM
 is still 0.14 V short of mid-supply. The sampled charge is differential, so the

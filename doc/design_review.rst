@@ -149,8 +149,8 @@ the CI run of commit a8e0df5, with the drawn comparator extracted, and rows 4,
      - lets testmode_trip, dc_levels and model_match pass wrongly
      - trip_error_mv and max_error_lsb are absolute values. Each measurement
        has a test with a large negative error.
-     - tests/test_testmode.py, tests/test_dc_levels.py. model_match comes with
-       the model.
+     - tests/test_testmode.py, tests/test_dc_levels.py and
+       tests/test_model_params.py (a model code 35 LSB below the transistors)
 
 Review of the first cut
 -----------------------

@@ -372,6 +372,28 @@ SNDR under 55 dB on one sample
    from 119 to 141 fJ, under the 150 fJ row. The noise at tt is now 0.46 to
    0.48 mV and model_sndr gives 58.6 to 58.8 dB on the same five samples.
 
+DAC weights read with the plates far from VCM
+   The first DAC deck of the model's parameters toggled each bit in turn from
+   mid-code, so bit 9 swung the top plates to about 0.15 V and 1.05 V. At tt
+   without mismatch it read the MSB half a LSB light on P and half a LSB heavy
+   on N, and the dummies as 3.4 fF and 0.6 fF, because the junction
+   capacitance on the top plates depends on their voltage. Each bit now gets a
+   sample of its own, at an input that puts the plates half its step either
+   side of VCM, where a conversion decides. The dummies then read 1.9 and
+   2.2 fF, and the two MSBs agree within 0.07 LSB.
+
+Model noise in the transistor comparison
+   model_match first gave 1 LSB at -0.375 V (model 320, transistors 319),
+   because the model drew 0.88 mV of comparator noise while ngspice's devices
+   are silent in a transient. The model runs without comparator noise and kT/C
+   in model_match, and the codes agree exactly. model_sndr keeps both.
+
+Delay curve below the comparator's offset
+   The first delay-curve record started at 0.1 mV. With the gate capacitors
+   the drawn comparator has 0.10 mV of systematic offset at ss_cold and 105 C,
+   so the +0.1 mV decision went the other way and the record stopped with no
+   decision. The curve now starts at 0.3 mV, and the datasheet says why.
+
 Expected codes of the logic bench
    The first Icarus testbench of the logic used its own ideal front end, which
    puts 0 V at code 512. The model and the transistors put it at 511, because

@@ -121,13 +121,16 @@ the junctions on the top plate make ``CPAR`` depend on voltage, and a
 conversion decides with both plates near VCM. A first version of the deck
 toggled bit 9 from mid-code, which swings the plates to about 0.15 V and
 1.05 V, and read the MSB half a LSB light on the P side and half a LSB heavy
-on the N side against toggles around VCM (tt, no mismatch). The simulations give only ratios, so the capacitances
-are scaled to 1024 nominal units of 2.13 fF, which matters for kT/C alone.
+on the N side against toggles around VCM (tt, no mismatch, ``signoff sim``
+on 2026-12-25). The simulations give only ratios, so the capacitances are
+scaled to 1024 nominal units of 2.13 fF, which matters for kT/C alone.
 
-For example, the nominal tt run gives an input gain of 0.894 on both sides
-(about 258 fF of ``CPAR``) and an MSB ratio of 0.4472. On the five mismatch
-samples at tt the comparator offset runs from -3.4 to 4.4 mV and its noise
-from 0.46 to 0.48 mV rms, about a quarter of a LSB at the top plates.
+For example, in the CI run of commit a8e0df5 (extracted comparator, other
+blocks from their schematics) the nominal tt run of model_match gives an input
+gain of 0.894 on both sides (about 258 fF of ``CPAR``) and an MSB ratio of
+0.4472. On the five mismatch samples of model_sndr at tt the comparator offset
+runs from -3.4 to 4.4 mV and its noise from 0.46 to 0.48 mV rms, about a
+quarter of a LSB at the top plates.
 
 Benches
 -------

@@ -43,7 +43,8 @@ def measure(name):
     executable = os.path.join(rundir, f"{name}.vvp")
     sources = [os.path.join(root, "benches", f"{name}.sv")] + [os.path.join(root, path) for path in SOURCES]
 
-    run(["iverilog", "-g2012", "-s", name, "-o", executable] + sources, os.path.join(rundir, f"{name}.compile.log"), rundir)
+    run(["iverilog", "-g2012", "-I", os.path.join(root, "benches"), "-s", name, "-o", executable] + sources,
+        os.path.join(rundir, f"{name}.compile.log"), rundir)
     text = run(["vvp", "-n", executable, f"+params={os.path.join(root, PARAMETERS)}", f"+seed={SEED}"],
                os.path.join(rundir, f"{name}.log"), rundir)
 

@@ -126,7 +126,7 @@ def logic_standin(vdd, vref):
             f"xinv_dn{bit} DP{bit} DN{bit} VDDD VSS sg13g2_inv_2",
         ]
     lines += [f"RDOUT{bit} DOUT{bit} VSS 1meg" for bit in range(BITS)]
-    lines += ["RDONE DONE VSS 1meg", "RCMP CMP VSS 1meg", "CQ Q VSS 3f", ".ends pleta_logic"]
+    lines += ["RDONE DONE VSS 1meg", "RCMP CMP VSS 1meg", "XCQ Q VSS cparasitic c=3f", ".ends pleta_logic"]
     return "\n".join(lines)
 
 

@@ -58,15 +58,20 @@ def folder(root, corner):
     return path
 
 
-def linearity():
+def convert(inputs, name):
+    """Block simulations at the run's corner and seed, then the model on the inputs for its VREF."""
     root = os.getcwd()
     rundir = bench.environment("SIGNOFF_DIR")
-    corner = bench.environment("SIGNOFF_CORNER")
     parameters, figures = model_params.measure_blocks(rundir, root)
     codes = model_bench.run_model(root, rundir, parameters, model_bench.seed(),
-                                  density_inputs(parameters["vref"]), "model_linearity")
+                                  inputs(parameters["vref"]), name)
+    return codes, folder(root, bench.environment("SIGNOFF_CORNER")), figures
+
+
+def linearity():
+    codes, records, figures = convert(density_inputs, "model_linearity")
     inner, dnl, inl, hits = code_density(codes)
-    path = os.path.join(folder(root, corner), "linearity.csv")
+    path = os.path.join(records, "linearity.csv")
     with open(path, "w") as handle:
         handle.write("code,dnl_lsb,inl_lsb\n")
         handle.writelines(f"{code},{d:.5f},{i:.5f}\n" for code, d, i in zip(inner, dnl, inl))
@@ -83,15 +88,10 @@ def linearity():
 
 
 def spectrum():
-    root = os.getcwd()
-    rundir = bench.environment("SIGNOFF_DIR")
-    corner = bench.environment("SIGNOFF_CORNER")
-    parameters, figures = model_params.measure_blocks(rundir, root)
-    codes = model_bench.run_model(root, rundir, parameters, model_bench.seed(),
-                                  sndr.sine_inputs(parameters["vref"]), "model_spectrum")
+    codes, records, figures = convert(sndr.sine_inputs, "model_spectrum")
     result = sndr.analyse(codes)
     bins, frequency, level = sndr.spectrum_dbfs(codes)
-    path = os.path.join(folder(root, corner), "spectrum.csv")
+    path = os.path.join(records, "spectrum.csv")
     with open(path, "w") as handle:
         handle.write("bin,frequency_hz,dbfs\n")
         handle.writelines(f"{b},{f:.3f},{d:.3f}\n" for b, f, d in zip(bins, frequency, level))

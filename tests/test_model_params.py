@@ -122,6 +122,12 @@ def test_compare_takes_the_worst_in_either_order(order):
     assert (result["worst_code_transistor"], result["worst_code_model"]) == (735, 737)
 
 
+def test_compare_reports_a_code_below_the_transistors_as_positive():
+    result = model_bench.compare(np.array([0.0, 0.4375]), np.array([511, 735]), np.array([511, 700]))
+    assert result["max_code_diff_lsb"] == 35
+    assert result["worst_code_model"] == 700
+
+
 def test_compare_needs_equal_lists():
     with pytest.raises(MeasurementError):
         model_bench.compare([0.0, 0.1], [511, 560], [511])
