@@ -96,7 +96,8 @@ clean:
 
 # Recorded runs, outside CI, each into its folder under build/records/
 .PHONY: record-crossings record-energy-split record-energy-split-extracted record-offset-cm record-offset-split \
-  record-sine record-ends record-model-linearity record-model-spectrum record-powerup record-delay-curve
+  record-sine record-ends record-model-linearity record-model-spectrum record-model-residual \
+  record-model-residual-corners record-powerup record-delay-curve record-cal-sine record-cal-temperature
 
 # passives against transistors, each block's shortest bench
 CROSSINGS := ss_cold_fast_passives ff_hot_slow_passives
@@ -176,3 +177,31 @@ record-model-linearity: venv layout
 record-model-spectrum: venv layout
 	$(SIGNOFF) sim records/model.toml model_spectrum --corner tt --samples 0 -j 1 --out $(MODEL_RECORDS)/signoff-spectrum-nominal
 	$(SIGNOFF) sim records/model.toml model_spectrum --corner tt --samples 5 -j 2 --out $(MODEL_RECORDS)/signoff-spectrum-samples
+
+# Offset left by a calibration on the model, 200 drawn offsets with the trim and
+# noise of each run, into build/records/model-cal/<corner>-<temp>C, about 8 minutes
+MODEL_CAL_RECORDS := build/records/model-cal
+
+record-model-residual: venv layout
+	$(SIGNOFF) sim records/model.toml model_residual --corner tt --at temp=27,105 --samples 0 -j 2 \
+	  --out $(MODEL_CAL_RECORDS)/signoff-residual-tt
+	$(PYTHON) doc/residual_plot.py $(MODEL_CAL_RECORDS)/tt-27C/residual.csv $(MODEL_CAL_RECORDS)/tt-105C/residual.csv \
+	  --out doc/model_residual.png
+
+record-model-residual-corners: venv layout
+	$(SIGNOFF) sim records/model.toml model_residual --corner ss_cold,ff_hot --samples 0 -j 2 \
+	  --out $(MODEL_CAL_RECORDS)/signoff-residual-corners
+
+# Calibration records on transistors, into build/records/calibration/
+CAL_RECORDS := build/records/calibration
+
+# the whole converter calibrates with a full-scale 10 kHz sine on its pins, at
+# the slow corner and 1.08 V, against the search on the comparator, about 20 minutes
+record-cal-sine: venv rtl layout
+	$(SIGNOFF) sim records/calibration.toml cal_converter_sine --corner ss_cold --at vdd=1.08 --samples 0 -j 1 \
+	  --out $(CAL_RECORDS)/sine-ss_cold-1.08
+
+# one sample calibrated at 27 C, then its offset with that code at 0, 27 and 105 C, about 10 minutes
+record-cal-temperature: venv rtl layout
+	$(SIGNOFF) sim records/calibration.toml cal_temperature --corner tt --samples 3 -j 3 \
+	  --out $(CAL_RECORDS)/temperature-tt

@@ -7,8 +7,8 @@
 
 .param tfirst = {100n + 2 * tclk}
 
-XADC vinp vinn clk rst_n test dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
-+ vdda vddd vref 0 pleta_adc
+XADC vinp vinn clk rst_n test cal dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd vref 0 pleta_adc
 
 * supplies
 VDDA vdda 0 {vdd}
@@ -25,3 +25,7 @@ XBCLK clk clk_src vddd 0 sg13g2_buf_2
 VRST rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_2
 XBTEST test test_src vddd 0 sg13g2_buf_2
+
+* CAL held low
+VCAL cal_src 0 0
+XBCAL cal cal_src vddd 0 sg13g2_buf_2

@@ -5,8 +5,8 @@ module logic_reset;
 
     localparam real PERIOD_NS = 1000.0 / 1.2;
     localparam real COMMON_MODE = 0.5;
-    localparam integer SIGNALS = 13;
-    localparam integer WATCHDOG_CYCLES = 400;
+    localparam integer SIGNALS = 16;
+    localparam integer WATCHDOG_CYCLES = 800;
 
     localparam logic TEST_START = 1'bx;
     `include "model_harness.svh"
@@ -16,7 +16,7 @@ module logic_reset;
     // model's pins. Each is tested on its own because Icarus 13 reports
     // $isunknown of a concatenation as 1.
     string names [SIGNALS] = '{"SMPB", "SMPT", "DP", "DN", "CLKC", "TESTEN", "DOUT", "DONE", "CMP",
-                               "Q", "pin DOUT", "pin DONE", "pin CMP"};
+                               "Q", "pin DOUT", "pin DONE", "pin CMP", "TRIM", "TRIMH", "pin TRIM"};
     bit unknown [SIGNALS];
     integer samples = 0;
     integer unknown_count = 0;
@@ -37,6 +37,9 @@ module logic_reset;
             10: return $isunknown(dout);
             11: return $isunknown(done);
             12: return $isunknown(cmp);
+            13: return $isunknown(dut.logic_core.TRIM);
+            14: return $isunknown(dut.logic_core.TRIMH);
+            15: return $isunknown(trim);
             default: return 1'b1;
         endcase
     endfunction
@@ -56,7 +59,8 @@ module logic_reset;
     // shortly after every clock edge.
     always @(dut.logic_core.SMPB or dut.logic_core.SMPT or dut.logic_core.DP or dut.logic_core.DN
              or dut.logic_core.CLKC or dut.logic_core.TESTEN or dut.logic_core.DOUT
-             or dut.logic_core.DONE or dut.logic_core.CMP or dut.logic_core.Q or dout or done or cmp) begin
+             or dut.logic_core.DONE or dut.logic_core.CMP or dut.logic_core.Q or dout or done or cmp
+             or dut.logic_core.TRIM or dut.logic_core.TRIMH or trim) begin
         #0.001;
         if (reset_seen)
             sample_outputs("after a change");
@@ -86,18 +90,34 @@ module logic_reset;
         end
     endtask
 
+    task automatic wait_calibrating(input logic level);
+        integer cycles;
+        cycles = 0;
+        while (dut.logic_core.calibrating !== level && cycles < 200) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        if (dut.logic_core.calibrating !== level) begin
+            $display("error: the calibration did not reach %b in 200 cycles", level);
+            $fatal(1);
+        end
+    endtask
+
     // Reset pulse
-    // TEST is unknown while RST_N is low and known half a cycle before the
-    // release, so no output may depend on it during reset.
-    task automatic reset_pulse(input logic test_after);
+    // TEST and CAL are unknown while RST_N is low and known half a cycle
+    // before the release, so no output may depend on them during reset.
+    task automatic reset_pulse(input logic test_after, input logic cal_after);
         rst_n = 1'b0;
         reset_seen = 1'b1;
         #1;
         sample_outputs("in reset");
         test = 1'bx;
+        cal = 1'bx;
         #(2.0 * PERIOD_NS);
         sample_outputs("in reset");
         test = test_after;
+        cal = cal_after;
         #(PERIOD_NS / 2.0);
         rst_n = 1'b1;
     endtask
@@ -114,7 +134,7 @@ module logic_reset;
         // From power-up
         // RST_N starts unknown so that its fall is an edge for the flops.
         #0.2;
-        reset_pulse(1'b0);
+        reset_pulse(1'b0, 1'b0);
         vinp = COMMON_MODE + 0.15;
         vinn = COMMON_MODE - 0.15;
         wait_cycles(14);
@@ -122,7 +142,7 @@ module logic_reset;
         // During a conversion
         wait_cycles(5);
         #(PERIOD_NS / 3.0);
-        reset_pulse(1'b0);
+        reset_pulse(1'b0, 1'b0);
         wait_cycles(26);
 
         // In test mode, and released with TEST still high
@@ -130,13 +150,29 @@ module logic_reset;
         wait_testen(1'b1);
         wait_cycles(5);
         #(PERIOD_NS / 5.0);
-        reset_pulse(1'b1);
+        reset_pulse(1'b1, 1'b0);
         wait_testen(1'b1);
         wait_cycles(3);
 
         // Leave test mode and convert once more
         test = 1'b0;
         wait_testen(1'b0);
+        wait_cycles(14);
+
+        // During a calibration, released with CAL still high
+        cal = 1'b1;
+        wait_calibrating(1'b1);
+        wait_cycles(40);
+        #(PERIOD_NS / 4.0);
+        reset_pulse(1'b0, 1'b1);
+        wait_cycles(26);
+
+        // A whole calibration and a conversion after it
+        cal = 1'b0;
+        wait_cycles(3);
+        cal = 1'b1;
+        wait_calibrating(1'b1);
+        wait_calibrating(1'b0);
         wait_cycles(14);
 
         for (int index = 0; index < SIGNALS; index++)

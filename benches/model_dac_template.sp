@@ -3,8 +3,8 @@ PLETA DAC weights for the model: top-plate steps of the whole converter under a 
 * kit draws the same mismatch for its devices as in the converter benches.
 .include @HEADER@
 .include @NETLIST@
-XADC vinp vinn clk rst_n test dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
-+ vdda vddd vref 0 pleta_adc
+XADC vinp vinn clk rst_n test cal dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd vref 0 pleta_adc
 .include @STDCELL@
 @HIERARCHY@
 
@@ -24,6 +24,7 @@ RINN vinn_src vinn 1k
 VCLK clk 0 0
 VRST rst_n 0 {vdd}
 VTEST test 0 0
+VCAL cal 0 0
 
 .tran 2n @STOP@
 .control

@@ -6,6 +6,8 @@
     logic test = TEST_START;
     real  vinp = COMMON_MODE;
     real  vinn = COMMON_MODE;
+    logic cal = 1'b0;
+    logic [7:0] trim;
 
     logic       done, cmp;
     logic [9:0] dout;
@@ -14,11 +16,13 @@
         .CLK   (clk),
         .RST_N (rst_n),
         .TEST  (test),
+        .CAL   (cal),
         .VINP  (vinp),
         .VINN  (vinn),
         .DOUT  (dout),
         .DONE  (done),
-        .CMP   (cmp)
+        .CMP   (cmp),
+        .TRIM  (trim)
     );
 
     always #(PERIOD_NS / 2.0) clk = !clk;

@@ -10,8 +10,8 @@ PLETA supply, reference and logic power at 100 kS/s
 .param tclk = 833.333n
 .param tfirst = {100n + 2 * tclk}
 
-XADC vinp vinn clk rst_n test dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
-+ vdda vddd vref 0 pleta_adc
+XADC vinp vinn clk rst_n test cal dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd vref 0 pleta_adc
 
 * supplies
 * The bench's clock, reset and test buffers get a supply of their own, so
@@ -34,6 +34,8 @@ VRST rst_src 0 pwl(0 0 1u 0 1.001u {vdd})
 XBRST rst_n rst_src vbench 0 sg13g2_buf_2
 VTEST test_src 0 0
 XBTEST test test_src vbench 0 sg13g2_buf_2
+VCAL cal_src 0 0
+XBCAL cal cal_src vbench 0 sg13g2_buf_2
 
 * With the logic on transistors, gear integration stopped with a timestep too
 * small at a clock edge after a few decisions, whatever the shunt, gmin,

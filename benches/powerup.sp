@@ -11,8 +11,8 @@ PLETA conversions from power-up
 .param trelease = {tramp + 1u}
 .param conversions = 20
 
-XADC vinp vinn clk rst_n test dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
-+ vdda vddd vref 0 pleta_adc
+XADC vinp vinn clk rst_n test cal dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done cmp
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdda vddd vref 0 pleta_adc
 
 * supplies and reference
 * VDDD is the same external supply as VDDA on its own pin, so it ramps too.
@@ -33,6 +33,8 @@ VRST rst_src 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_2
 VTEST test_src 0 0
 XBTEST test test_src vddd 0 sg13g2_buf_2
+VCAL cal_src 0 0
+XBCAL cal cal_src vddd 0 sg13g2_buf_2
 
 .tran 20n {trelease + (12 * conversions + 1.5) * tclk}
 .control

@@ -25,6 +25,8 @@ VRST rst_src 0 pwl(0 0 @RESET_RELEASE@ 0 {@RESET_RELEASE@+1n} {vdd})
 XBRST rst_n rst_src vddd 0 sg13g2_buf_2
 VTEST test_src 0 {vdd}
 XBTEST test test_src vddd 0 sg13g2_buf_2
+VCAL cal_src 0 0
+XBCAL cal cal_src vddd 0 sg13g2_buf_2
 @FIXTURE@
 
 * both decks share the options of the converter benches

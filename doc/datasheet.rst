@@ -25,7 +25,8 @@ Block diagram
    VINN ──┼─[sampler]── VSN ──[cdac N]────────────────── TOPN ──┼─[testmux]── CMPN ─┘      ▲ CLKC      │
           │                         │ DP[9:0]     [topswitch]── VCM ──[vcm]                 │           │
           └──── test path ─────────────────────────────────────────┘                        │           │
-   CLK, RST_N, TEST ──────────────[sar logic: SMPB SMPT DP DN CLKC DOUT DONE CMP]────────────┴───────────┘
+   CLK, RST_N, TEST, CAL ─────────[sar logic: SMPB SMPT DP DN CLKC DOUT DONE CMP]────────────┴───────────┘
+                                                    └── TRIM[7:0], TRIMH to the comparator, TRIM[7:0] to pins
 
 Pins
 ----
@@ -42,9 +43,11 @@ VINP, VINN     analog input  +-1.0 V differential around 0.5 V, each pin within
 CLK            input         1.2 MHz clock
 RST_N          input         asynchronous reset, active low
 TEST           input         test mode, synchronised inside
+CAL            input         starts an offset calibration, synchronised inside
 DOUT[9:0]      output        offset-binary code
 DONE           output        high for one cycle when DOUT changes
 CMP            output        the comparator decision, every cycle in test mode
+TRIM[7:0]      output        the comparator's trim code in use, 128 after reset
 =============  ============  =====================================================
 
 The inputs should be driven through at most 1 kOhm each, the source impedance
@@ -93,6 +96,33 @@ multiplexer, it is clocked in every cycle, and CMP shows its decision from the
 rising CLK edge after it. DONE stays low. The pins should sit around VDDA/2,
 the comparator's common mode in normal operation. A stepped search of the input
 for the point where CMP flips gives the comparator's offset within 1 mV.
+
+Offset calibration
+------------------
+
+A calibration trims the comparator's offset to a fraction of an LSB, so that
+the transfer needs no offset correction. It is started by CAL and runs in
+place of conversions:
+
+1. CAL is synchronised and taken at the start of the next cycle 11, after the
+   conversion under way has delivered its DONE. CAL must have been low since
+   the last calibration, reset or test mode, so holding it high starts one
+   calibration only. It has no effect in test mode.
+2. For 153 cycles (127.5 us at 1.2 MHz) the sampler is open, the top plates
+   are held at VCM, the comparator is clocked every cycle, and DOUT keeps its
+   last code. The pins may carry any signal within their range meanwhile.
+3. DONE pulses for one cycle at the next cycle 11 and conversions resume with
+   a fresh sample. TRIM[7:0] then shows the new code.
+
+From the rising edge of CAL to that DONE takes at most 167 cycles (139 us).
+RST_N low stops a calibration and returns the code to 128, the middle, which
+leaves the comparator untrimmed. TEST raised during a calibration takes effect
+at the cycle 11 that ends it. The code can be read on TRIM[7:0] in production
+test, where it also measures the comparator's untrimmed offset, about
+@STEP@ a code.
+
+The trimmed offset moves with temperature, because the trim array's step
+scales with the preamp's transconductance: @TEMPERATURE@
 
 Power-up
 --------

@@ -215,3 +215,75 @@ comparator's waveforms at tt. Its five findings, with what was done:
        sweeps, run outside CI as make targets. Rows at a single corner stay at
        that corner.
      - the run times of the CI run of commit a8e0df5 in the README (20 minutes 36 seconds in all)
+
+Review of the steps beyond the specification
+--------------------------------------------
+
+The plan's steps beyond the specification (offset calibration, a leaner
+logic, the drawn analog core and a 12-bit variant) were reviewed in the same
+way, by reading and hand calculation against the netlists as built. Its five
+findings, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A calibration with SMPB high leaves the pins driving the arrays into top
+       plates held only by the top switches, so a 10 kHz full-scale sine on
+       the pins puts 0.9 to 2 mV on the comparator during the search.
+     - breaks cal_residual in use
+     - While calibrating, SMPB is low (sampler open, drivers at mid-code) and
+       SMPT high, so SMPT no longer follows SMPB in the logic.
+     - logic_bench (SMPB, SMPT, TESTEN and CLKC against the cycle table during
+       a calibration), logic_cosim (the same on the co-simulated logic at
+       every corner), and the recorded run ``make record-cal-sine``
+       (@SINE@)
+   * - 13
+     - One fF on FN moves the trip point by 1.3 to 1.9 mV, not 0.7 mV, so a
+       minimum element against its twin steps 0.4 to 0.6 mV and a binary search
+       ends anywhere within that. Energy at an end code depends on which side
+       loses.
+     - breaks cal_residual and trim_step, threatens comparator_energy
+     - The sensitivity was measured on the extracted comparator first. Fine
+       bits move the difference of two elements, the code has eight bits, a
+       final half-step trial rounds to nearest, and the energy is judged at
+       both end codes deciding both ways.
+     - trim_step at ff_hot, trim_range at ss_cold, trim_monotonic at every
+       corner, comparator_energy_trim_ends, cal_residual, and the model's
+       residual over 200 samples with noise (``make record-model-residual``,
+       doc/model_records.rst)
+   * - 14
+     - d_cosim's Icarus shim carries at most 32 bits a port, and seven more
+       trim lines would make 33 on the output vector, which hangs ngspice.
+     - breaks every converter row
+     - The trim lines leave the co-simulated logic through a second output
+       port of the wrapper.
+     - logic_cosim checks every trim line against the cycle table, through a
+       calibration whose code carries through every bit, and fails on a line
+       stuck low or high. The 12-bit width is not built yet, so its check is
+       not there.
+   * - 15
+     - A whole-converter calibration for each of nine samples and three
+       calibrated level runs would add about 70 CPU-minutes to CI.
+     - breaks the 30-minute CI aim
+     - cal_residual runs the search on the comparator with the co-simulated
+       logic, the whole converter calibrates once at tt (cal_converter), and
+       dc_levels_calibrated preloads the code found on the comparator.
+     - the CI run times in the README (@CI@)
+   * - 16
+     - Gating DOUT and the calibration registers still leaves about 26 sinks
+       clocked every cycle, so the logic power stays near 1.3 uW, not the
+       0.7 uW planned.
+     - breaks the logic power budget
+     - The calibration registers are clock-gated now (1.64 uW at tt with the
+       calibration logic in, against 2.30 uW without the gate). The split of
+       the logic power by group and the cut to 0.8 uW come with the leaner
+       conversion control, which is not built yet.
+     - not covered yet: the logic power split, before and after, is the part
+       that will cover it, and it stands in signoff/pending

@@ -448,3 +448,94 @@ Run time of the power bench
    minutes. The bench averages one whole conversion after the first. With the
    behavioural logic every DONE-to-DONE window of the constant input gave the
    same power within 0.00003 uW.
+
+Calibration
+-----------
+
+These entries come from the calibration work of 2026-12-26: Icarus runs of
+the logic benches, ``signoff sim`` runs of single benches, and scratch decks
+made from the run folders' netlists, at the corner and sample named.
+
+A CAL held through reset started a calibration
+   The CAL synchroniser was reset low, which the logic took as CAL seen low,
+   so a CAL held high through a reset armed and started a new calibration
+   (logic_bench, Icarus). The two CAL flip-flops now reset high.
+
+Logic power up by 0.7 uW with the search registers
+   The 28 flip-flops that the calibration adds took clock power in every
+   cycle, and the logic power at tt rose from 1.59 to 2.30 uW (power bench,
+   the flow's gates on transistors). The search registers now run on a clock
+   gated by the kit's sg13g2_lgcp_1, enabled only while calibrating, which
+   gives 1.64 uW.
+
+Polarity inverters the gate netlist reader did not check
+   pleta/gates.py did not check that the inputs of the kit inverters which
+   restore the polarity of SMPB, SMPT and now TRIM7 are driven by a gate of
+   the synthesised netlist, so a missing output would have gone unnoticed. A
+   test caught it, and the reader now fails on an undriven input.
+
+A loose tolerance in the calibration deck
+   At reltol=1e-3 the calibration search on the comparator ran in 2.2 rather
+   than 5 minutes at tt, but the transient stopped with a timestep too small
+   before the half-step trial, so no code was read. The deck stays at the kit's
+   reltol=1e-4 like every other deck, and a run whose half-step trial or DONE
+   is missing fails.
+
+Kickback sets a different offset behind the multiplexer
+   On sample 1 at tt the search on the comparator inside its converter
+   surroundings (top switches, multiplexer with its 200 fF reservoirs, the
+   arrays' 2.2 pF) ended on code 108, and the comparator's own offset deck
+   (1 kOhm and 2.2 pF straight at each input) then read 0.54 mV with that code.
+   The same search with the offset deck's surroundings ended on code 104, which
+   leaves about 0.02 mV there, so the calibration works and the two
+   surroundings disagree by about 4 codes. While the preamp integrates, the
+   input pair's gate-drain capacitance kicks CMPP and CMPN by about 10 mV in
+   common mode and by 0.4 to 1.7 mV differentially (scratch deck with the
+   waveforms saved), because the reservoirs are small and the multiplexer's
+   switches hold the arrays' capacitance off for the first nanoseconds. Four
+   times wider multiplexer switches moved the code by one step only (107), so
+   the switches' resistance is not the main part, and which part is has not
+   been isolated. On sample 2 the two
+   surroundings agree (code 108, 0.04 mV). The converter converts in the same
+   surroundings as the search, so its code is the one that suits conversion.
+
+The trim deck searched code 0 with TRIMH high
+   ngspice's ``vector(n)`` holds 0 to n-1, not zeros, so the first run of the
+   trim deck held TRIMH high at code 0 (schematic, tt). The deck now starts
+   from ``0 * vector(n)``.
+
+A change of the sum stepped back at a carry
+   A bit-2 element on FN alone, with the other fine bits on single lines,
+   changed the sum of the capacitance on FN and FP with the code, and the 63
+   to 64 carry stepped back by 0.098 mV at ff_hot (schematic). Every bit now
+   moves as much capacitance off one side as onto the other.
+
+The first drawing of the trim rows
+   Outer spines, long poly bars and a Metal2 strap a row put 14.2 fF of wiring
+   on FN against 4.25 fF before, which cut the range at ss_cold to +-5.7 mV
+   and raised the energy to 158.8 fJ (extracted). Straight spines over the
+   inner gates, on Metal3 and then Metal4, and long-finger elements fixed it.
+
+Short elements weigh less drawn
+   With the sizes taken from the schematic the 127 to 128 carry stepped
+   0.63 mV at ff_hot on the extracted cell. The sizes now come from each bit's
+   weight measured on the extracted cell, after three iterations.
+
+Design rules met while drawing the trim rows
+   A Metal1 notch at a via landing, NBL.e, LU.a, vias off grid at odd half
+   lengths, NW.d at L=0.72 um and M1.d at the narrower NOR PMOS each failed the
+   kit's DRC once and are fixed in the layout script.
+
+Comparator energy above its 130 fJ budget
+   The trim array added 9.6 fF of wiring a side on FN and FP against 4.25 fF,
+   and the energy at the middle code rose from 140.6 to about 152 fJ at tt on
+   an intermediate drawing (extracted). Recorded attempts, each a run of
+   comparator_energy at tt: detectors 0.8 to 0.4 um, 155.3 fJ (worse, because
+   the self-timed reset comes later); the NAND chain of the internal clock
+   0.5 to 0.7 um, 154.3 fJ; the cross-coupled loads at 0.15/3 and 0.15/4,
+   151.2 and 151.5 fJ; a Metal4 spine, a tighter row pitch and bit 2 as a
+   twin, 149.8 fJ; elements 4 % smaller, 149.2 fJ; smaller SR-latch and clock
+   buffer PMOS, 148.1 fJ, the design as built. Detectors of 0.9 to 1.2 um and
+   0.15 um reset PMOS could not be drawn clean. The preamp's share rose from
+   60 to 66.6 fJ with the array's wiring, and the budget row stays listed with
+   148.1 fJ.

@@ -2,7 +2,7 @@ Model records
 =============
 
 The records below run the real-number model (doc/model.rst) on inputs too long
-for ngspice. Each run first makes the model's parameters from block
+for ngspice, or many times over. Each run first makes the model's parameters from block
 simulations at its own corner and seed (comparator offset, the comparator's
 .noise estimate, and the DAC weights of the whole converter with the extracted
 comparator), then converts on the model. Every run was made outside CI on
@@ -152,3 +152,104 @@ noise, the histogram alone scatters each code's width by about 0.1 LSB, so a
 worst DNL under 0.2 LSB over 1022 codes is that scatter. The largest, in
 samples 3 and 4, land on the major carries at codes 511 and 767, where the
 capacitor mismatch of bits 9 and 8 shows.
+
+Calibration residual
+--------------------
+
+``make record-model-residual`` calibrates the model once for each of 200
+comparator offsets and records the trip point left at the calibrated code
+(TRIMH low), which is the offset that the conversions then see. The offsets
+are drawn from a normal distribution with the 3.07 mV sigma of the
+offset_sigma row (30 extracted samples at tt), with a fixed seed, so that both
+temperatures see the same 200 offsets. The trim step and the comparator noise
+come from block simulations of the nominal comparator at the run's corner and
+temperature (the trim deck and the .noise estimate, doc/model.rst), and the
+noise stays on, one draw a decision, with the sample number as the model's
+seed. The targets run ``signoff sim records/model.toml model_residual`` at tt,
+27 C and 105 C (``--at temp=27,105``), and ``make
+record-model-residual-corners`` at ss_cold and ff_hot. Each run writes
+residual.csv (seed, offset_mv, code, residual_mv) to
+build/records/model-cal/<corner>-<temp>C/, and doc/residual_plot.py draws the
+histogram doc/model_residual.png from the two tt runs.
+
+Note what the model leaves out. Its trim array is exactly binary, with the
+step taken from the ends of the array, so the residual holds the rounding to
+a step and the comparator noise, and none of the array's own nonlinearity.
+model_trim_match compares the code with the transistors' on the same sample.
+
+The tt runs were made on 2026-12-26 from the working tree of that day, with
+the first drawing of the comparator's trim array, extracted, by
+``signoff sim records/model.toml model_residual --corner tt --at temp=27,105
+--samples 0 -j 2``, about 16 minutes for both. The 200 calibrations on the
+model take about 10 seconds of that, and the block simulations the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step (mV)
+     - Noise (mV rms)
+     - Worst (mV)
+     - 99th percentile (mV)
+     - Mean (mV)
+     - Over 0.5 mV
+     - Codes
+   * - tt, 27 C
+     - 0.129
+     - 0.406
+     - 0.312
+     - 0.262
+     - 0.083
+     - 0
+     - 61 to 191
+   * - tt, 105 C
+     - 0.152
+     - 0.464
+     - 0.397
+     - 0.319
+     - 0.094
+     - 0
+     - 69 to 182
+
+.. image:: model_residual.png
+
+Without noise the residual would be at most half a step (0.065 mV at 27 C).
+The rest comes from the majority votes. A trial whose trip point lies within
+a fraction of the noise sigma of zero can go either way in 16 decisions, and
+a bit once decided is not revisited, so a wrong vote leaves about the trip
+point of that trial. The residual grows with the noise
+from 27 C to 105 C, and every one of the 400 calibrations stays below 0.5 mV.
+
+The corner runs came from ``signoff sim records/model.toml model_residual
+--corner ss_cold,ff_hot --samples 0 -j 2``, about 15 minutes for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step (mV)
+     - Noise (mV rms)
+     - Worst (mV)
+     - 99th percentile (mV)
+     - Mean (mV)
+     - Over 0.5 mV
+     - Codes
+   * - ff_hot, 105 C
+     - 0.170
+     - 0.647
+     - 0.516
+     - 0.345
+     - 0.111
+     - 1
+     - 77 to 178
+
+At ff_hot the noise is the largest of the corners and one offset of the 200
+ends 0.52 mV from zero, while the 99th percentile stays at 0.35 mV.
+
+The ss_cold run failed. Its step (0.099 mV, a range of +-12.5 mV) was
+measured, but the comparator's .noise deck returned 831798 mV rms with a T_OD
+of 4.6 ns, so the model decided at random and the codes scattered from 0 to
+255 (192 of the 200 over 0.5 mV, worst 16.4 mV). Since that run the
+model's parameters reject a noise estimate above 50 mV, so the bench fails
+instead of printing such a residual. The ss_cold residual waits for a valid
+noise estimate at that corner.

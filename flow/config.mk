@@ -5,6 +5,8 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(DESIGN_DIR)/../rtl/pleta_sar_logic.sv
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+# The kit's clock-gating cell for the search registers
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # Timing corners
 export CORNERS = slow fast

@@ -11,7 +11,7 @@ set_timing_derate -late 1.05
 
 # Drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
-set_load 0.005 [get_ports {SMPB SMPT DP* DN* TESTEN CLKC}]
+set_load 0.005 [get_ports {SMPB SMPT DP* DN* TESTEN CLKC TRIM*}]
 set_load 0.010 [get_ports {DOUT* DONE CMP}]
 
 # Comparator decision
@@ -21,15 +21,15 @@ set_input_delay -clock CLK -clock_fall -max 100 [get_ports Q]
 set_input_delay -clock CLK -clock_fall -min 0 [get_ports Q]
 
 # Asynchronous inputs
-# TEST goes through a two-flop synchroniser. RST_N is released by the host
-# well away from a CLK edge, so its recovery is not timed here.
-set_false_path -from [get_ports {TEST RST_N}]
+# TEST and CAL go through two-flop synchronisers. RST_N is released by the
+# host well away from a CLK edge, so its recovery is not timed here.
+set_false_path -from [get_ports {TEST CAL RST_N}]
 
 # Outputs
 # Each control must settle within a quarter cycle of the edge that launches it
 # (SMPT also falls at the falling edge), which leaves the rest of the half
 # cycle to the DAC and the top plates.
-set control_outputs [get_ports {SMPB SMPT DP* DN* TESTEN DOUT* DONE CMP}]
+set control_outputs [get_ports {SMPB SMPT DP* DN* TESTEN DOUT* DONE CMP TRIM*}]
 set_output_delay -clock CLK -max [expr {$clk_period / 4}] $control_outputs
 set_output_delay -clock CLK -min 0 $control_outputs
 

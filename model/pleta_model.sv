@@ -3,7 +3,8 @@
 // and the bottom-plate levels that the trial code sets, with every bit's own
 // capacitance and the fixed top-plate parasitic. The comparator decides at
 // the rising edge of CLKC on the top-plate difference (the pins in test mode)
-// plus its offset and seeded Gaussian noise.
+// plus seeded Gaussian noise, against a trip point set by its offset and the
+// trim code that the logic drives.
 
 `timescale 1ns / 1ps
 
@@ -11,24 +12,31 @@ module pleta_model (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       TEST,
+    input  logic       CAL,
     input  real        VINP,
     input  real        VINN,
     output logic [9:0] DOUT,
     output logic       DONE,
-    output logic       CMP
+    output logic       CMP,
+    output logic [7:0] TRIM
 );
 
     localparam int BITS = 10;
+    localparam int TRIM_BITS = 8;
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real DECISION_DELAY = 5.0;
-    localparam int PARAMETERS = 9 + 2 * BITS;
+    localparam int NAMED = 11;
+    localparam int PARAMETERS = NAMED + 2 * BITS + TRIM_BITS;
 
     // parameters, read from +params=FILE
     real vdd;
     real vref;
     real temperature;
     real offset;
+    real pedestal;
     real noise;
+    real trim_half;
+    real trim_weight [TRIM_BITS];
     real cap_p [BITS];
     real cap_n [BITS];
     real cap_p_dummy;
@@ -36,6 +44,7 @@ module pleta_model (
     real cap_p_parasitic;
     real cap_n_parasitic;
 
+    bit  parameters_read = 1'b0;
     real vcm;
     real total_p;
     real total_n;
@@ -57,11 +66,12 @@ module pleta_model (
     logic [9:0] dn;
     logic       clkc;
     logic       testen;
+    logic       trimh;
 
     pleta_sar_logic logic_core (
-        .CLK(CLK), .RST_N(RST_N), .TEST(TEST), .Q(q),
+        .CLK(CLK), .RST_N(RST_N), .TEST(TEST), .CAL(CAL), .Q(q),
         .SMPB(smpb), .SMPT(smpt), .DP(dp), .DN(dn), .CLKC(clkc), .TESTEN(testen),
-        .DOUT(DOUT), .DONE(DONE), .CMP(CMP)
+        .DOUT(DOUT), .DONE(DONE), .CMP(CMP), .TRIM(TRIM), .TRIMH(trimh)
     );
 
     // Gaussian draw
@@ -84,13 +94,15 @@ module pleta_model (
 
     // parameter file
     function automatic string parameter_name(input integer index);
-        string names [9] = '{"vdd", "vref", "temperature", "offset", "noise",
-                             "cap_p_dummy", "cap_n_dummy", "cap_p_parasitic", "cap_n_parasitic"};
-        if (index < 9)
+        string names [NAMED] = '{"vdd", "vref", "temperature", "offset", "pedestal", "noise", "trim_half",
+                                 "cap_p_dummy", "cap_n_dummy", "cap_p_parasitic", "cap_n_parasitic"};
+        if (index < NAMED)
             return names[index];
-        if (index < 9 + BITS)
-            return $sformatf("cap_p_%0d", index - 9);
-        return $sformatf("cap_n_%0d", index - 9 - BITS);
+        if (index < NAMED + BITS)
+            return $sformatf("cap_p_%0d", index - NAMED);
+        if (index < NAMED + 2 * BITS)
+            return $sformatf("cap_n_%0d", index - NAMED - BITS);
+        return $sformatf("trim_%0d", index - NAMED - 2 * BITS);
     endfunction
 
     task automatic read_parameters();
@@ -131,16 +143,20 @@ module pleta_model (
                     1: vref = value;
                     2: temperature = value;
                     3: offset = value;
-                    4: noise = value;
-                    5: cap_p_dummy = value;
-                    6: cap_n_dummy = value;
-                    7: cap_p_parasitic = value;
-                    8: cap_n_parasitic = value;
+                    4: pedestal = value;
+                    5: noise = value;
+                    6: trim_half = value;
+                    7: cap_p_dummy = value;
+                    8: cap_n_dummy = value;
+                    9: cap_p_parasitic = value;
+                    10: cap_n_parasitic = value;
                     default:
-                        if (index < 9 + BITS)
-                            cap_p[index - 9] = value;
+                        if (index < NAMED + BITS)
+                            cap_p[index - NAMED] = value;
+                        else if (index < NAMED + 2 * BITS)
+                            cap_n[index - NAMED - BITS] = value;
                         else
-                            cap_n[index - 9 - BITS] = value;
+                            trim_weight[index - NAMED - 2 * BITS] = value;
                 endcase
             end else if (count != -1) begin
                 $fatal(1, "pleta_model: unreadable line in %0s", path);
@@ -153,10 +169,16 @@ module pleta_model (
                 $fatal(1, "pleta_model: %0s lacks %0s", path, parameter_name(index));
         if (vref <= 0.0 || vdd <= 0.0 || temperature < 0.0 || noise < 0.0)
             $fatal(1, "pleta_model: vdd, vref, temperature or noise out of range in %0s", path);
+        if (trim_half < 0.0)
+            $fatal(1, "pleta_model: trim_half is negative in %0s", path);
+        for (index = 0; index < TRIM_BITS; index = index + 1)
+            if (trim_weight[index] < 0.0)
+                $fatal(1, "pleta_model: trim_%0d is negative in %0s", index, path);
     endtask
 
     initial begin
         read_parameters();
+        parameters_read = 1'b1;
         vcm = vdd / 2.0;
         total_p = cap_p_dummy + cap_p_parasitic;
         total_n = cap_n_dummy + cap_n_parasitic;
@@ -208,14 +230,41 @@ module pleta_model (
             + (positive ? ktc_p : ktc_n);
     endfunction
 
+    // Trip point
+    // The offset holds at the middle code 128, so bit 7's weight comes off. An
+    // unknown trim bit (before reset) counts as low.
+    function automatic real trip_point();
+        real shift;
+        shift = 0.0;
+        for (int index = 0; index < TRIM_BITS; index++)
+            if (TRIM[index] === 1'b1)
+                shift += trim_weight[index];
+        shift -= trim_weight[TRIM_BITS - 1];
+        if (trimh === 1'b1)
+            shift += trim_half;
+        return offset + shift;
+    endfunction
+
+    // A run without a measured trim array writes zero weights, which a
+    // calibration would turn into a code of 0 or 255, so it stops instead.
+    always @(posedge CAL) begin
+        wait (parameters_read);
+        if (trim_weight[TRIM_BITS - 1] <= 0.0)
+            $fatal(1, "pleta_model: CAL raised but the parameters hold no trim array");
+    end
+
     // Comparator
     // Q high clears the trial bit, so Q is high when the P input is above the
-    // N input by more than the offset.
+    // N input by more than the trip point. The sampling pedestal appears when
+    // SMPT falls, and a calibration, with SMPT high, sees both plates at VCM.
     always @(posedge clkc) begin
         top_p = top_plate(1'b1);
         top_n = top_plate(1'b0);
-        difference = testen ? VINP - VINN : top_p - top_n;
-        q <= #(DECISION_DELAY) (difference + gaussian(noise) > offset);
+        if (testen)
+            difference = VINP - VINN;
+        else
+            difference = top_p - top_n + (smpt ? 0.0 : pedestal);
+        q <= #(DECISION_DELAY) (difference + gaussian(noise) > trip_point());
     end
 
 endmodule

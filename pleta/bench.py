@@ -2,12 +2,14 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
 from .waveform import MeasurementError
 
 CLOCK_PERIOD = 1 / 1.2e6
+DECK_TIMEOUT = 1500
 
 
 def environment(name):
@@ -50,6 +52,23 @@ def run_logged(command, log, cwd, timeout, environment=None):
     if result.returncode != 0:
         raise MeasurementError(f"{command[0]} exited {result.returncode}, see {log}")
     return text
+
+
+def run_deck(rundir, deck, timeout=DECK_TIMEOUT):
+    """ngspice in batch mode on a deck, from the run folder, with its log beside the deck."""
+    log = os.path.splitext(deck)[0] + ".log"
+    return run_logged(["ngspice", "-b", deck], log, rundir, timeout)
+
+
+def figure(text, name, deck):
+    """The one value that a deck's log prints as 'name = number'."""
+    found = re.findall(rf"^{name} = (\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{deck}: {len(found)} values of {name} printed, one expected")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasurementError(f"{deck}: {name} is not a number") from error
 
 
 def report(figures):

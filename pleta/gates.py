@@ -18,17 +18,19 @@ DECLARATION = re.compile(r"^(input|output|wire)\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]
 
 # Logic ports in the converter: the analog controls go to the wrapper's kit
 # inverters (a_* nodes), the pins straight out.
-PORT_NODES = {"CLK": "CLK", "RST_N": "RST_N", "TEST": "TEST", "Q": "Q",
+PORT_NODES = {"CLK": "CLK", "RST_N": "RST_N", "TEST": "TEST", "CAL": "CAL", "Q": "Q",
               "SMPB": "gate_smpb", "SMPT": "gate_smpt", "CLKC": "a_clkc", "TESTEN": "a_testen",
-              "DONE": "DONE", "CMP": "CMP"}
+              "DONE": "DONE", "CMP": "CMP", "TRIM[7]": "gate_trim7", "TRIMH": "a_trimh"}
 for _bit in range(10):
     PORT_NODES[f"DP[{_bit}]"] = f"a_dp{_bit}"
     PORT_NODES[f"DN[{_bit}]"] = f"gate_dn{_bit}"
     PORT_NODES[f"DOUT[{_bit}]"] = f"DOUT{_bit}"
+for _bit in range(7):
+    PORT_NODES[f"TRIM[{_bit}]"] = f"a_trim{_bit}"
 
-# The wrapper's inverters take SMPB and SMPT inverted, as d_cosim sent them,
-# so one kit inverter each restores that polarity.
-POLARITY = (("a_smpb_n", "gate_smpb"), ("a_smpt_n", "gate_smpt"))
+# The wrapper's cells take SMPB, SMPT and TRIM7 inverted, as d_cosim sent
+# them, so one kit inverter each restores that polarity.
+POLARITY = (("a_smpb_n", "gate_smpb"), ("a_smpt_n", "gate_smpt"), ("a_trim7_n", "gate_trim7"))
 
 
 class Module:
@@ -285,8 +287,9 @@ def logic_subcircuit(verilog_text, kit_text, wrapper_text, source="the gate netl
 
     inverters = [f"xg_polarity_{index} {output} {input_node} VDDD VSS sg13g2_inv_1"
                  for index, (output, input_node) in enumerate(POLARITY)]
-    driven.update(output for output, _ in POLARITY)
     inputs = {word for line in cells for word in line.split()[1:] if word.startswith("a_")}
+    inputs.update(input_node for _, input_node in POLARITY)
+    driven.update(output for output, _ in POLARITY)
     undriven = sorted(inputs - driven)
     if undriven:
         raise MeasurementError(f"wrapper nodes without a driver: {', '.join(undriven)}")

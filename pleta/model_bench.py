@@ -1,15 +1,14 @@
-"""Model benches: SNDR on the model, and the model's DC codes against the transistors."""
+"""Model benches: SNDR on the model, and the model's DC codes and calibration against the transistors."""
 
 import os
 import re
 
 import numpy as np
 
-from . import bench, model_params, sar, sndr, testmode
-from .waveform import MeasurementError, load_wrdata
+from . import bench, calibration, converter, model_params, sndr
+from .waveform import MeasurementError
 
 MODEL_SOURCES = ("model/pleta_model_run.sv", "model/pleta_model.sv", "rtl/pleta_sar_logic.sv")
-COSIM_SOURCES = ("rtl/pleta_sar_cosim.sv", "rtl/pleta_sar_logic.sv")
 TIMEOUT = 1500
 
 
@@ -24,9 +23,8 @@ def compile_model(root, rundir):
     return target
 
 
-def run_model(root, rundir, parameters, seed, inputs, name):
-    """Codes of the model for one differential input a conversion."""
-    program = compile_model(root, rundir)
+def simulate(root, rundir, parameters, seed, inputs, name, extra=(), program=None):
+    program = program or compile_model(root, rundir)
     params = os.path.join(rundir, f"{name}.params")
     model_params.write_parameters(params, parameters)
     input_file = os.path.join(rundir, f"{name}_inputs.txt")
@@ -36,11 +34,44 @@ def run_model(root, rundir, parameters, seed, inputs, name):
     if os.path.exists(code_file):
         os.remove(code_file)
     run(["vvp", "-n", program, f"+params={params}", f"+seed={seed}",
-         f"+inputs={input_file}", f"+codes={code_file}"], rundir, f"{name}.log")
+         f"+inputs={input_file}", f"+codes={code_file}"] + list(extra), rundir, f"{name}.log")
     _, codes = sndr.read_codes(code_file)
     if codes.size != len(inputs):
         raise MeasurementError(f"the model gave {codes.size} codes for {len(inputs)} inputs")
     return codes
+
+
+def run_model(root, rundir, parameters, seed, inputs, name, program=None):
+    """Codes of the model for one differential input a conversion."""
+    return simulate(root, rundir, parameters, seed, inputs, name, program=program)
+
+
+def read_calibration(path):
+    """Code and trip point in volts that a calibration on the model wrote."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise MeasurementError(f"{path}: one line of code and trip point expected")
+    try:
+        code, trip = int(rows[0][0]), float(rows[0][1])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not 0 <= code <= model_params.TOP_TRIM or not np.isfinite(trip):
+        raise MeasurementError(f"{path}: code {code} or trip point {trip} out of range")
+    return code, trip
+
+
+def calibrate_model(root, rundir, parameters, seed, name, inputs=(0.0,), program=None):
+    """A calibration on the model, then a conversion of each input: code, trip point and codes."""
+    result = os.path.join(rundir, f"{name}_trim.txt")
+    if os.path.exists(result):
+        os.remove(result)
+    codes = simulate(root, rundir, parameters, seed, inputs, name, [f"+calibrate={result}"], program)
+    code, trip = read_calibration(result)
+    return code, trip, codes
 
 
 def seed():
@@ -71,44 +102,11 @@ def measure_sndr():
 
 
 # Model against the transistors
-def converter_deck(root, rundir, header, cells, cell_text):
-    """The eight DC levels of benches/dc_levels.sp on the whole converter, through the run's cells."""
-    cosim = os.path.join(rundir, "pleta_sar_cosim.vvp")
-    run(["iverilog", "-g2012", "-s", "pleta_sar_cosim", "-o", cosim]
-        + [os.path.join(root, source) for source in COSIM_SOURCES], rundir, "cosim_build.log")
-    hierarchy = testmode.hierarchy(root, cell_text)
-    if "build/rtl/pleta_sar_cosim.vvp" not in hierarchy:
-        raise MeasurementError("the logic subcircuit no longer names build/rtl/pleta_sar_cosim.vvp")
-    hierarchy = hierarchy.replace(os.path.join(root, "build/rtl/pleta_sar_cosim.vvp"), cosim)
-
-    with open(os.path.join(root, "benches", "converter_fixture.spice")) as handle:
-        fixture = handle.read()
-    fixture = re.sub(r"^\.include \$ROOT/spice/\S+\n", "", fixture, flags=re.MULTILINE)
-    fixture = fixture.replace("$PDK_ROOT", bench.environment("PDK_ROOT")).replace("$ROOT", root)
-    with open(os.path.join(root, "benches", "dc_levels.sp")) as handle:
-        title, _, body = handle.read().partition("\n")
-    included = r"^\.include \$ROOT/benches/converter_fixture\.spice\n"
-    if not re.search(included, body, re.MULTILINE):
-        raise MeasurementError("benches/dc_levels.sp no longer includes the converter fixture")
-    body = re.sub(included, "", body, flags=re.MULTILINE)
-    if "$" in fixture + body:
-        raise MeasurementError("a variable is left in the converter deck")
-
-    deck = os.path.join(rundir, "model_match_dc_levels.sp")
-    with open(deck, "w") as handle:
-        handle.write("\n".join([title, f".include {header}", f".include {cells}", hierarchy, fixture, body]))
-    return deck
-
-
 def transistor_levels(root, rundir, header, cells, cell_text, vdd):
-    deck = converter_deck(root, rundir, header, cells, cell_text)
-    testmode.run_deck(rundir, deck)
-    wave = load_wrdata(os.path.join(rundir, "dc_levels.dat"))
-    instants, vd = sar.sampled_inputs(wave, vdd)
-    done_times, codes = sar.read_codes(wave, vdd)
-    pairs = sar.pair_conversions(instants, vd, done_times, codes, bench.CLOCK_PERIOD)
-    if len(pairs) != 9:
-        raise MeasurementError(f"{len(pairs)} conversions found on the transistors, 9 expected")
+    deck = converter.converter_deck(root, rundir, header, cells, cell_text, "dc_levels.sp", {},
+                                    "model_match_dc_levels")
+    bench.run_deck(rundir, deck)
+    pairs = converter.conversions(rundir, vdd)
     return np.array([pair[0] for pair in pairs]), np.array([pair[1] for pair in pairs])
 
 
@@ -147,8 +145,29 @@ def measure_match():
     return dict(result, model_seed=model_seed, **figures)
 
 
+# Calibration against the transistors
+def measure_trim():
+    root = os.getcwd()
+    rundir, header, cells, cell_text = bench.command_netlist()
+    parameters, figures = model_params.measure_blocks(rundir, root, trim=True)
+    transistor_code = calibration.transistor_code(rundir, root, header, cells)
+
+    # Without noise, as in model_match: the transistors are silent in a
+    # transient, so every one of their 16 decisions a trial agrees.
+    parameters = dict(parameters, noise=0.0, temperature=0.0)
+    model_seed = seed()
+    model_code, trip, _ = calibrate_model(root, rundir, parameters, model_seed, "model_trim")
+    return dict({
+        "model_code": model_code,
+        "transistor_code": transistor_code,
+        "code_diff": abs(model_code - transistor_code),
+        "model_residual_mv": 1e3 * abs(trip),
+        "model_seed": model_seed,
+    }, **figures)
+
+
 def main(arguments=None):
-    bench.main_choice({"sndr": measure_sndr, "match": measure_match}, __doc__, arguments)
+    bench.main_choice({"sndr": measure_sndr, "match": measure_match, "trim": measure_trim}, __doc__, arguments)
 
 
 if __name__ == "__main__":

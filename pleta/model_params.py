@@ -9,6 +9,9 @@ from . import bench, sar, testmode
 from .waveform import MeasurementError, load_wrdata, sample
 
 BITS = 10
+TRIM_BITS = 8
+MIDDLE_TRIM = 1 << (TRIM_BITS - 1)
+TOP_TRIM = (1 << TRIM_BITS) - 1
 CELLS = testmode.CELLS
 
 # The simulations give capacitance ratios only. The nominal unit sets the
@@ -33,10 +36,21 @@ READ_BEFORE = 10e-9
 READ_TOLERANCE = 1e-4
 EDGE = 1e-9
 FIRST_CODE = sar.MID_CODE
+NOISE_LIMIT = 0.05
 
-NAMES = (["vdd", "vref", "temperature", "offset", "noise",
+NAMES = (["vdd", "vref", "temperature", "offset", "pedestal", "noise", "trim_half",
           "cap_p_dummy", "cap_n_dummy", "cap_p_parasitic", "cap_n_parasitic"]
-         + [f"cap_p_{bit}" for bit in range(BITS)] + [f"cap_n_{bit}" for bit in range(BITS)])
+         + [f"cap_p_{bit}" for bit in range(BITS)] + [f"cap_n_{bit}" for bit in range(BITS)]
+         + [f"trim_{bit}" for bit in range(TRIM_BITS)])
+
+# Benches that never raise CAL keep the trim at the middle code, where the
+# trip point is the offset whatever the weights, so they write zeros and skip
+# the trim deck. The model stops if CAL rises with these.
+NO_TRIM = dict({f"trim_{bit}": 0.0 for bit in range(TRIM_BITS)}, trim_half=0.0)
+
+COMPARATOR_PORTS = (["INP", "INN", "CLKC", "Q", "QB"] + [f"TRIM{bit}" for bit in reversed(range(TRIM_BITS))]
+                    + ["TRIMH", "VDDA", "VSS"])
+TRIM_CODES = (0, MIDDLE_TRIM, TOP_TRIM)
 
 
 # DAC code sequence
@@ -87,12 +101,13 @@ def pwl(levels, vdd):
 
 
 def logic_standin(vdd, vref):
-    """pleta_logic with its outputs from PWL sources through the same kit inverter pairs."""
-    ports = ("CLK RST_N TEST Q SMPB SMPB_N SMPT SMPT_N "
+    """pleta_logic with its outputs from PWL sources through the same kit cells."""
+    ports = ("CLK RST_N TEST CAL Q SMPB SMPB_N SMPT SMPT_N "
              + " ".join(f"DP{bit}" for bit in reversed(range(BITS))) + " "
              + " ".join(f"DN{bit}" for bit in reversed(range(BITS)))
              + " CLKC TESTEN TESTEN_N "
-             + " ".join(f"DOUT{bit}" for bit in reversed(range(BITS))) + " DONE CMP VDDD VSS")
+             + " ".join(f"DOUT{bit}" for bit in reversed(range(BITS))) + " DONE CMP "
+             + " ".join(f"TRIM{bit}" for bit in reversed(range(TRIM_BITS))) + " TRIMH VDDD VSS")
     phases = bit_phases(vref)
     smpb = [(0, True), (BOTTOM_RELEASE, False)]
     smpt = [(0, True), (TOP_RELEASE, False)]
@@ -125,6 +140,11 @@ def logic_standin(vdd, vref):
             f"xinv_dp{bit} DN{bit} a_dp{bit} VDDD VSS sg13g2_inv_2",
             f"xinv_dn{bit} DP{bit} DN{bit} VDDD VSS sg13g2_inv_2",
         ]
+
+    # trim lines at the middle code, TRIM7 through an inverter as in the logic
+    lines += ["VTRIM7_N a_trim7_n VSS 0", "xinv_trim7 TRIM7 a_trim7_n VDDD VSS sg13g2_inv_1"]
+    for line in [f"trim{bit}" for bit in reversed(range(TRIM_BITS - 1))] + ["trimh"]:
+        lines += [f"V{line.upper()} a_{line} VSS 0", f"xbuf_{line} {line.upper()} a_{line} VDDD VSS sg13g2_buf_1"]
     lines += [f"RDOUT{bit} DOUT{bit} VSS 1meg" for bit in range(BITS)]
     lines += ["RDONE DONE VSS 1meg", "RCMP CMP VSS 1meg", "XCQ Q VSS cparasitic c=3f", ".ends pleta_logic"]
     return "\n".join(lines)
@@ -245,16 +265,6 @@ def read_parameters(path):
 
 
 # Block decks
-def figure(text, name, deck):
-    found = re.findall(rf"^{name} = (\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasurementError(f"{deck}: {len(found)} values of {name} printed, one expected")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise MeasurementError(f"{deck}: {name} is not a number") from error
-
-
 def block_deck(source, header, cells):
     """A signoff deck of ours with the run's header and cells included after its title line."""
     with open(source) as handle:
@@ -264,16 +274,16 @@ def block_deck(source, header, cells):
 
 def run_block(rundir, root, bench_deck, header, cells):
     name = os.path.basename(bench_deck)
-    deck = os.path.join(rundir, "model_" + name)
+    deck = os.path.join(rundir, name if name.startswith("model_") else "model_" + name)
     with open(deck, "w") as handle:
         handle.write(block_deck(os.path.join(root, "benches", bench_deck), header, cells))
-    return testmode.run_deck(rundir, deck), deck
+    return bench.run_deck(rundir, deck), deck
 
 
 def comparator_offset(rundir, root, header, cells):
     """Offset in volts at the comparator input, by the bisection of the offset bench."""
     text, deck = run_block(rundir, root, "comparator_offset.sp", header, cells)
-    return 1e-3 * figure(text, "offset_mv", deck)
+    return 1e-3 * bench.figure(text, "offset_mv", deck)
 
 
 def comparator_noise(rundir, root, header, cells):
@@ -283,7 +293,68 @@ def comparator_noise(rundir, root, header, cells):
     top-plate difference, after the attenuation of the top-plate parasitic.
     """
     text, deck = run_block(rundir, root, "comparator_noise.sp", header, cells)
-    return 1e-3 * figure(text, "noise_mv", deck)
+    return plausible_noise(1e-3 * bench.figure(text, "noise_mv", deck), deck)
+
+
+def plausible_noise(noise, deck):
+    # A preamp held at the wrong level gives .noise almost no gain to refer
+    # through, and an estimate of hundreds of volts, which the model would
+    # take as a comparator that decides at random.
+    if not 0 < noise < NOISE_LIMIT:
+        raise MeasurementError(f"{deck}: a noise estimate of {1e3 * noise:.4g} mV rms is not a measurement")
+    return noise
+
+
+# Trim array
+def comparator_ports(cell_text):
+    """The port names of pleta_comparator in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", cell_text)
+    found = re.findall(r"^\.subckt\s+pleta_comparator\b(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} definitions of pleta_comparator found, one expected")
+    return [port.upper() for port in found[0].split() if "=" not in port]
+
+
+def trim_trips(text, deck):
+    """Trip points in volts at codes 0, 128 and 255 from the log of the trim deck."""
+    return {code: 1e-3 * bench.figure(text, f"trip_mv_{code}", deck) for code in TRIM_CODES}
+
+
+def trim_weights(trips):
+    """Binary weights from the ends of the array, and what the middle code shows of them.
+
+    Only trip(255) - trip(0) is taken. The weights are assumed binary, each bit
+    2**k steps and TRIMH half a step; the middle code tells how far bit 7 is
+    from 128 steps.
+    """
+    if sorted(trips) != sorted(TRIM_CODES):
+        raise MeasurementError(f"trip points read at codes {sorted(trips)}, {list(TRIM_CODES)} expected")
+    step = (trips[TOP_TRIM] - trips[0]) / TOP_TRIM
+    if not step > 0:
+        raise MeasurementError(f"the trim array does not raise the trip point: step {1e3 * step:.4g} mV")
+    values = {f"trim_{bit}": float((1 << bit) * step) for bit in range(TRIM_BITS)}
+    values["trim_half"] = float(step / 2)
+    figures = {
+        "trim_step_mv": 1e3 * step,
+        "trim_down_mv": 1e3 * (trips[MIDDLE_TRIM] - trips[0]),
+        "trim_up_mv": 1e3 * (trips[TOP_TRIM] - trips[MIDDLE_TRIM]),
+        "trim_middle_steps": float((trips[MIDDLE_TRIM] - trips[0]) / step - MIDDLE_TRIM),
+        "trip_middle_mv": 1e3 * trips[MIDDLE_TRIM],
+    }
+    return values, figures
+
+
+def check_trim_ports(cell_text):
+    ports = comparator_ports(cell_text)
+    if ports != COMPARATOR_PORTS:
+        raise MeasurementError("pleta_comparator does not have the trim lines of the deck: ports " + " ".join(ports))
+
+
+def comparator_trim(rundir, root, header, cells, cell_text):
+    """Trim weights and figures, by the bisection of benches/model_trim.sp at three codes."""
+    check_trim_ports(cell_text)
+    text, deck = run_block(rundir, root, "model_trim.sp", header, cells)
+    return trim_weights(trim_trips(text, deck))
 
 
 def dac_record(rundir, root, header, cells, cell_text, vdd, vref):
@@ -306,7 +377,7 @@ def dac_record(rundir, root, header, cells, cell_text, vdd, vref):
     }
     deck = os.path.join(rundir, "model_dac.sp")
     testmode.write_deck(deck, template, values)
-    testmode.run_deck(rundir, deck)
+    bench.run_deck(rundir, deck)
     return load_wrdata(os.path.join(rundir, "model_dac.dat"))
 
 
@@ -315,8 +386,11 @@ def stdcell():
                         "spice", "sg13g2_stdcell.spice")
 
 
-def measure_blocks(rundir, root):
-    """Every block simulation for one corner and seed; returns the model parameters and figures."""
+def measure_blocks(rundir, root, trim=False):
+    """Every block simulation for one corner and seed; returns the model parameters and figures.
+
+    The trim deck runs only where the model calibrates (trim=True).
+    """
     header = bench.environment("SIGNOFF_HEADER")
     cells = bench.environment("SIGNOFF_NETLIST")
     vdd = bench.corner_value("vdd")
@@ -324,6 +398,8 @@ def measure_blocks(rundir, root):
     temperature = bench.corner_value("temp")
     with open(cells) as handle:
         cell_text = handle.read()
+    if trim:
+        check_trim_ports(cell_text)
     with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
         handle.write(testmode.spiceinit(bench.environment("PDK_ROOT")))
 
@@ -335,10 +411,12 @@ def measure_blocks(rundir, root):
         "vdd": vdd,
         "vref": vref,
         "temperature": temperature + 273.15,
-        "offset": offset - weights["pedestal"],
+        "offset": offset,
+        "pedestal": weights["pedestal"],
         "noise": noise,
     }
     values.update(capacitances(weights))
+    values.update(NO_TRIM)
     figures = {
         "offset_mv": 1e3 * offset,
         "pedestal_mv": 1e3 * weights["pedestal"],
@@ -350,4 +428,8 @@ def measure_blocks(rundir, root):
         "lsb_ratio_p": float(weights["ratio_p"][0]),
         "lsb_ratio_n": float(weights["ratio_n"][0]),
     }
+    if trim:
+        trim_values, trim_figures = comparator_trim(rundir, root, header, cells, cell_text)
+        values.update(trim_values)
+        figures.update(trim_figures)
     return values, figures

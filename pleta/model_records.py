@@ -1,4 +1,5 @@
-"""Long records on the model: code-density linearity and the spectrum of the SNDR sine."""
+"""Long records on the model: code-density linearity, the spectrum of the SNDR sine, and the
+offset left after calibration."""
 
 import math
 import os
@@ -9,12 +10,22 @@ from . import bench, model_bench, model_params, sar, sndr
 from .waveform import MeasurementError
 
 RECORDS = os.path.join("build", "records", "model")
+CALIBRATION_RECORDS = os.path.join("build", "records", "model-cal")
 
 # Code density from a sine a little beyond full scale, so that both end codes
 # are hit. About 160 hits land on a code at mid-scale, and more towards the ends.
 DENSITY_POINTS = 1 << 18
 DENSITY_CYCLES = 4099
 DENSITY_OVERDRIVE = 1.02
+
+
+# Calibration residual
+# Offsets are drawn from the sigma of the offset_sigma row (30 extracted
+# samples at tt) with a fixed seed, so both temperatures see the same offsets.
+CALIBRATION_SAMPLES = 200
+OFFSET_SIGMA = 3.07e-3
+OFFSET_SEED = 1
+RESIDUAL_LIMIT = 0.5e-3
 
 
 def density_inputs(vref, points=DENSITY_POINTS, cycles=DENSITY_CYCLES):
@@ -104,8 +115,56 @@ def spectrum():
     return dict(result, sfdr_db=float(level[sndr.CYCLES] - spurs.max()), **harmonics, **figures)
 
 
+def offset_draws(count=CALIBRATION_SAMPLES, sigma=OFFSET_SIGMA, seed=OFFSET_SEED):
+    return np.random.default_rng(seed).normal(0.0, sigma, count)
+
+
+def residual_summary(residuals, limit=RESIDUAL_LIMIT):
+    """Worst, 99th percentile and mean of the trip points left, in mV, and the count over the limit."""
+    residuals = np.abs(np.asarray(residuals, dtype=float))
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise MeasurementError("no residual offsets, or one that is not a number")
+    return {
+        "residual_worst_mv": 1e3 * float(residuals.max()),
+        "residual_p99_mv": 1e3 * float(np.percentile(residuals, 99)),
+        "residual_mean_mv": 1e3 * float(residuals.mean()),
+        "residual_over_limit": int(np.sum(residuals > limit)),
+        "residual_limit_mv": 1e3 * limit,
+        "samples": int(residuals.size),
+    }
+
+
+def calibration_folder(root):
+    name = f"{bench.environment('SIGNOFF_CORNER')}-{bench.corner_value('temp'):g}C"
+    path = os.path.join(root, CALIBRATION_RECORDS, name)
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def residual():
+    """The model calibrates once for each drawn offset, with the block simulations' trim and noise."""
+    root = os.getcwd()
+    rundir = bench.environment("SIGNOFF_DIR")
+    parameters, figures = model_params.measure_blocks(rundir, root, trim=True)
+    program = model_bench.compile_model(root, rundir)
+    rows = []
+    for index, offset in enumerate(offset_draws()):
+        code, trip, _ = model_bench.calibrate_model(root, rundir, dict(parameters, offset=float(offset)),
+                                                    index + 1, "model_calibration", program=program)
+        rows.append((index + 1, offset, code, trip))
+
+    path = os.path.join(calibration_folder(root), "residual.csv")
+    with open(path, "w") as handle:
+        handle.write("seed,offset_mv,code,residual_mv\n")
+        handle.writelines(f"{seed},{1e3 * offset:.5f},{code},{1e3 * trip:.5f}\n"
+                          for seed, offset, code, trip in rows)
+    codes = [row[2] for row in rows]
+    return dict(residual_summary([row[3] for row in rows]),
+                code_min=min(codes), code_max=max(codes), **figures)
+
+
 def main(arguments=None):
-    bench.main_choice({"linearity": linearity, "spectrum": spectrum}, __doc__, arguments)
+    bench.main_choice({"linearity": linearity, "spectrum": spectrum, "residual": residual}, __doc__, arguments)
 
 
 if __name__ == "__main__":

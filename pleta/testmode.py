@@ -4,6 +4,7 @@ import os
 import re
 
 from . import bench, netlist
+from .bench import run_deck  # noqa: F401
 from .waveform import MeasurementError
 
 PERIOD = 1 / 1.2e6
@@ -12,16 +13,16 @@ RESET_RELEASE = 1e-6
 SETTLE_CYCLES = 18
 STEPS = 12
 FIRST_STEP = 0.016
-TIMEOUT = 1500
 CELLS = ("pleta_comparator", "pleta_sampler", "pleta_cdac", "pleta_topswitch", "pleta_vcm", "pleta_testmux")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-PORTS = "vinp vinn clk rst_n test " + " ".join(f"dout{bit}" for bit in range(9, -1, -1)) + " done cmp vdda vddd vref 0"
+PORTS = ("vinp vinn clk rst_n test cal " + " ".join(f"dout{bit}" for bit in range(9, -1, -1)) + " done cmp "
+         + " ".join(f"trim{bit}" for bit in range(7, -1, -1)) + " vdda vddd vref 0")
 
 # Both decks come from one template, with the comparator as the first instance,
 # because the kit draws mismatch in expansion order: only then does a seed give
 # the comparator the same devices in both.
 COMPARATOR = {
-    "DUT": "XCMP vinp vinn clkc q qb vdda 0 pleta_comparator",
+    "DUT": "XCMP vinp vinn clkc q qb vdda 0 0 0 0 0 0 0 0 vdda 0 pleta_comparator",
     "FIXTURE": "\n".join([
         "* clock and loads as the converter gives them",
         "XCLKC clkc clk vddd 0 sg13g2_inv_2",
@@ -86,10 +87,6 @@ def hierarchy(root, cell_text):
 def write_deck(path, template, values):
     with open(path, "w") as handle:
         handle.write(netlist.substitute(template, values))
-
-
-def run_deck(rundir, deck):
-    return bench.run_logged(["ngspice", "-b", deck], deck.replace(".sp", ".log"), rundir, TIMEOUT)
 
 
 def parse_log(text, deck):

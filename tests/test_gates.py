@@ -92,10 +92,13 @@ def sar_netlist(drop=None):
     """Every output of the SAR logic driven from Q by one buffer."""
     outputs = ["SMPB", "SMPT", "CLKC", "TESTEN", "DONE", "CMP"]
     outputs += [f"{bus}[{bit}]" for bus in ("DP", "DN", "DOUT") for bit in range(10)]
-    lines = ["module pleta_sar_logic(CLK, Q, RST_N, TEST, SMPB, SMPT, DP, DN, CLKC, TESTEN, DOUT, DONE, CMP);",
-             "  input CLK;", "  input Q;", "  input RST_N;", "  input TEST;",
+    outputs += [f"TRIM[{bit}]" for bit in range(8)] + ["TRIMH"]
+    lines = ["module pleta_sar_logic(CLK, Q, RST_N, TEST, CAL, SMPB, SMPT, DP, DN, CLKC, TESTEN, DOUT, DONE, CMP,",
+             "  TRIM, TRIMH);",
+             "  input CLK;", "  input Q;", "  input RST_N;", "  input TEST;", "  input CAL;",
              "  output SMPB;", "  output SMPT;", "  output [9:0] DP;", "  output [9:0] DN;",
-             "  output CLKC;", "  output TESTEN;", "  output [9:0] DOUT;", "  output DONE;", "  output CMP;"]
+             "  output CLKC;", "  output TESTEN;", "  output [9:0] DOUT;", "  output DONE;", "  output CMP;",
+             "  output [7:0] TRIM;", "  output TRIMH;"]
     for index, output in enumerate(outputs):
         if output != drop:
             lines.append(f"  sg13g2_buf_1 _{index}_ (.A(Q), .X({output}));")
@@ -120,12 +123,20 @@ def test_converter_subcircuit_keeps_the_output_cells():
     assert "xg_2 a_clkc Q VDDD VSS sg13g2_buf_1" in lines
     assert "xg_35 DOUT9 Q VDDD VSS sg13g2_buf_1" in lines
     assert "xg_6 a_dp0 Q VDDD VSS sg13g2_buf_1" in lines
+    # TRIM7 restored to the wrapper's inverted input, the other trim lines straight
+    assert "xg_43 gate_trim7 Q VDDD VSS sg13g2_buf_1" in lines
+    assert "xg_polarity_2 a_trim7_n gate_trim7 VDDD VSS sg13g2_inv_1" in lines
+    assert "xinv_trim7 TRIM7 a_trim7_n VDDD VSS sg13g2_inv_1" in lines
+    assert "xg_36 a_trim0 Q VDDD VSS sg13g2_buf_1" in lines
+    assert "xg_44 a_trimh Q VDDD VSS sg13g2_buf_1" in lines
+    assert "CAL" in header[0].split() and "TRIMH" in header[0].split()
     # the behavioural logic and its stand-in loads are gone
     assert not any(line.split()[0].lower().startswith(("a", "r", ".model")) for line in lines if line.split())
     assert "cparasitic" not in text and "d_cosim" not in text
     assert lines[-1] == ".ends pleta_logic"
 
 
-def test_converter_subcircuit_with_a_missing_output_fails():
+@pytest.mark.parametrize("output", ["CLKC", "TRIMH", "TRIM[7]", "TRIM[0]"])
+def test_converter_subcircuit_with_a_missing_output_fails(output):
     with pytest.raises(MeasurementError):
-        gates.logic_subcircuit(sar_netlist(drop="CLKC"), KIT, wrapper_text())
+        gates.logic_subcircuit(sar_netlist(drop=output), KIT, wrapper_text())

@@ -1,7 +1,10 @@
+import os
+import re
+
 import numpy as np
 import pytest
 
-from pleta import model_bench, model_params
+from pleta import bench, model_bench, model_params
 from pleta.waveform import MeasurementError
 
 VREF = 1.0
@@ -87,10 +90,10 @@ def test_bit_phases_balance_the_plates_around_vcm():
 
 
 def test_figure_must_be_printed_once():
-    assert model_params.figure("x\noffset_mv = -1.25\n", "offset_mv", "deck") == -1.25
+    assert bench.figure("x\noffset_mv = -1.25\n", "offset_mv", "deck") == -1.25
     for text in ("", "offset_mv = 1\noffset_mv = 2\n", "offset_mv = nan-ish\n"):
         with pytest.raises(MeasurementError):
-            model_params.figure(text, "offset_mv", "deck")
+            bench.figure(text, "offset_mv", "deck")
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -139,3 +142,99 @@ def test_a_bit_without_capacitance_is_read_not_rejected():
     weights = model_params.dac_weights(dac_record(ratio_p=ratio_p, gain_p=ratio_p.sum()), VREF)
     assert weights["ratio_p"][0] == pytest.approx(0.0, abs=1e-12)
     assert model_params.capacitances(weights)["cap_p_dummy"] == pytest.approx(0.0, abs=1e-20)
+
+
+# Trim array
+TRIPS = {0: -11.9e-3, 128: 0.9e-3, 255: 13.4e-3}
+
+
+def test_trim_weights_are_binary_from_the_ends():
+    values, figures = model_params.trim_weights(TRIPS)
+    step = 25.3e-3 / 255
+    assert values["trim_0"] == pytest.approx(step)
+    assert values["trim_7"] == pytest.approx(128 * step)
+    assert values["trim_half"] == pytest.approx(step / 2)
+    assert figures["trim_step_mv"] == pytest.approx(1e3 * step)
+    assert figures["trim_down_mv"] == pytest.approx(12.8)
+    assert figures["trim_up_mv"] == pytest.approx(12.5)
+    assert figures["trim_middle_steps"] == pytest.approx(12.8e-3 / step - 128)
+
+
+def test_trim_that_lowers_the_trip_point_fails():
+    with pytest.raises(MeasurementError):
+        model_params.trim_weights({0: TRIPS[255], 128: TRIPS[128], 255: TRIPS[0]})
+    with pytest.raises(MeasurementError):
+        model_params.trim_weights({0: 1e-3, 128: 1e-3, 255: 1e-3})
+
+
+def test_trim_needs_all_three_codes():
+    with pytest.raises(MeasurementError):
+        model_params.trim_weights({0: TRIPS[0], 255: TRIPS[255]})
+
+
+def test_trim_trips_are_read_from_the_log():
+    text = "trip_mv_0 = -11.9\ntrip_mv_128 = 0.9\ntrip_mv_255 = 13.4\n"
+    assert model_params.trim_trips(text, "deck") == pytest.approx(TRIPS)
+    with pytest.raises(MeasurementError):
+        model_params.trim_trips("trip_mv_0 = -11.9\ntrip_mv_255 = 13.4\n", "deck")
+
+
+def test_comparator_ports_join_continuation_lines():
+    text = ("* cells\n.subckt pleta_comparator INP INN CLKC Q QB TRIM7 TRIM6 TRIM5 TRIM4\n"
+            "+ TRIM3 TRIM2 TRIM1 TRIM0 TRIMH VDDA VSS\nX1 a b c d sg13_lv_nmos\n.ends pleta_comparator\n")
+    assert model_params.comparator_ports(text) == model_params.COMPARATOR_PORTS
+    with pytest.raises(MeasurementError):
+        model_params.comparator_ports("* nothing\n")
+
+
+def test_comparator_without_trim_lines_is_not_measured(tmp_path):
+    text = ".subckt pleta_comparator INP INN CLKC Q QB VDDA VSS\n.ends pleta_comparator\n"
+    with pytest.raises(MeasurementError, match="trim lines"):
+        model_params.comparator_trim(str(tmp_path), str(tmp_path), "header", "cells", text)
+
+
+def test_stand_in_logic_holds_the_trim_at_the_middle_code():
+    text = model_params.logic_standin(1.2, VREF)
+    ports = text.splitlines()[1].split()
+    assert ports[:6] == [".subckt", "pleta_logic", "CLK", "RST_N", "TEST", "CAL"]
+    assert ports[-11:] == [f"TRIM{bit}" for bit in range(7, -1, -1)] + ["TRIMH", "VDDD", "VSS"]
+    assert "xinv_trim7 TRIM7 a_trim7_n VDDD VSS sg13g2_inv_1" in text
+    assert "VTRIM7_N a_trim7_n VSS 0" in text
+    for line in ["trim6", "trim0", "trimh"]:
+        assert f"V{line.upper()} a_{line} VSS 0" in text
+        assert f"xbuf_{line} {line.upper()} a_{line} VDDD VSS sg13g2_buf_1" in text
+
+
+def test_benches_without_calibration_write_no_trim():
+    assert set(model_params.NO_TRIM) == {f"trim_{bit}" for bit in range(8)} | {"trim_half"}
+    assert not any(model_params.NO_TRIM.values())
+
+
+def test_stand_in_logic_has_the_ports_of_the_logic():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    with open(os.path.join(root, "spice", "pleta_logic.spice")) as handle:
+        logic = re.sub(r"\n\+", " ", handle.read())
+    real = re.search(r"^\.subckt pleta_logic (.*)$", logic, re.MULTILINE).group(1).split()
+    stand_in = model_params.logic_standin(1.2, VREF).splitlines()[1].split()[2:]
+    assert stand_in == real
+
+
+def test_blocks_with_trim_stop_before_simulating_an_untrimmed_comparator(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pleta_comparator INP INN CLKC Q QB VDDA VSS\n.ends pleta_comparator\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(cells)),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VREF", "1.0"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(MeasurementError, match="trim lines"):
+        model_params.measure_blocks(str(tmp_path), str(tmp_path), trim=True)
+    assert list(tmp_path.iterdir()) == [cells]
+
+
+@pytest.mark.parametrize("noise", [0.0, -1e-4, 831.798, float("nan")])
+def test_implausible_noise_estimate_fails(noise):
+    with pytest.raises(MeasurementError):
+        model_params.plausible_noise(noise, "deck")
+
+
+def test_plausible_noise_estimate_passes():
+    assert model_params.plausible_noise(0.47e-3, "deck") == 0.47e-3

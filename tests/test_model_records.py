@@ -45,3 +45,35 @@ def test_codes_out_of_range_fail():
         model_records.code_density(np.array([0, 1023, 1024]))
     with pytest.raises(MeasurementError):
         model_records.code_density(np.array([], dtype=int))
+
+
+def test_offset_draws_are_seeded_and_sized():
+    first = model_records.offset_draws()
+    assert first.size == 200
+    assert list(first) == list(model_records.offset_draws())
+    assert 2.6e-3 < np.std(first) < 3.6e-3
+    assert list(model_records.offset_draws(seed=2)) != list(first)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_residual_summary_takes_the_worst_of_either_sign(order):
+    residuals = (np.array([0.1, -0.62, 0.3, 0.05] + [0.0] * 96) * 1e-3)[::order]
+    summary = model_records.residual_summary(residuals)
+    assert summary["residual_worst_mv"] == pytest.approx(0.62)
+    assert summary["residual_over_limit"] == 1
+    assert summary["samples"] == 100
+    assert 0.3 < summary["residual_p99_mv"] < 0.62
+    assert summary["residual_mean_mv"] == pytest.approx(1.07 / 100)
+
+
+@pytest.mark.parametrize("residuals", [[], [1e-4, float("nan")]])
+def test_residual_summary_needs_numbers(residuals):
+    with pytest.raises(MeasurementError):
+        model_records.residual_summary(residuals)
+
+
+def test_calibration_records_are_filed_by_corner_and_temperature(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    path = model_records.calibration_folder(str(tmp_path))
+    assert path == str(tmp_path / "build" / "records" / "model-cal" / "tt-105C")

@@ -1,8 +1,10 @@
+import os
+
 import numpy as np
 import pytest
 
 from conftest import PERIOD, write_wrdata
-from pleta import power
+from pleta import netlist, power
 from pleta.waveform import MeasurementError
 
 
@@ -62,3 +64,20 @@ def test_missing_column_fails(tmp_path):
     write_wrdata(path, {"time": np.array([0.0, 1.0]), "v(done)": np.array([0.0, 0.0])})
     with pytest.raises(MeasurementError):
         power.measure_file(str(path), 1.2, 1.0)
+
+
+def test_deck_connects_every_converter_pin():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    texts = {}
+    for name in ("benches/power.sp", "spice/pleta_adc.spice"):
+        with open(os.path.join(root, name)) as handle:
+            texts[name] = netlist.join_continuations(handle.read())
+    instance = [line.split() for line in texts["benches/power.sp"] if line.startswith("XADC ")]
+    header = [line.split() for line in texts["spice/pleta_adc.spice"] if line.startswith(".subckt pleta_adc ")]
+    assert len(instance) == 1 and len(header) == 1
+    assert instance[0][-1] == "pleta_adc"
+    nodes, pins = instance[0][1:-1], [pin.lower() for pin in header[0][2:]]
+    assert nodes == [pin if pin != "vss" else "0" for pin in pins]
+    # CAL held low through a bench buffer
+    assert any(line.split()[:3] == ["XBCAL", "cal", "cal_src"] for line in texts["benches/power.sp"])
+    assert "VCAL cal_src 0 0" in texts["benches/power.sp"]

@@ -1,7 +1,11 @@
+import os
+
 import pytest
 
 from pleta import netlist, testmode
 from pleta.waveform import MeasurementError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = """
 .subckt inverter A Y VDD VSS
@@ -57,3 +61,20 @@ def test_trip_error_is_absolute():
     # an offset of +3 mV and a trip point of -2 mV disagree by 5 mV, not -5
     assert testmode.trip_error(-2.0, 3.0) == 5.0
     assert testmode.trip_error(3.0, -2.0) == 5.0
+
+
+def converter_pins():
+    with open(os.path.join(ROOT, "spice", "pleta_adc.spice")) as handle:
+        lines = netlist.join_continuations(handle.read())
+    header = [line.split() for line in lines if line.lower().startswith(".subckt pleta_adc ")]
+    assert len(header) == 1
+    return [pin.lower() for pin in header[0][2:]]
+
+
+def test_converter_ports_follow_the_top_level():
+    ports = testmode.PORTS.split()
+    pins = converter_pins()
+    assert len(ports) == len(pins)
+    # the deck names each pin after the converter's own, with VSS as ground
+    assert ports == [pin if pin != "vss" else "0" for pin in pins]
+    assert ports[5] == "cal" and ports[-12:-4] == [f"trim{bit}" for bit in range(7, -1, -1)]

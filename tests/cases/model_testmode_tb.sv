@@ -16,8 +16,8 @@ module model_testmode_tb;
     real        levels [3] = '{5.0, -5.0, 1.0};
 
     pleta_model dut (
-        .CLK(clk), .RST_N(rst_n), .TEST(test), .VINP(vinp), .VINN(vinn),
-        .DOUT(dout), .DONE(done), .CMP(cmp)
+        .CLK(clk), .RST_N(rst_n), .TEST(test), .CAL(1'b0), .VINP(vinp), .VINN(vinn),
+        .DOUT(dout), .DONE(done), .CMP(cmp), .TRIM()
     );
 
     always #416.667 clk = !clk;

@@ -1,0 +1,79 @@
+Offset calibration
+==================
+
+PLETA trims its comparator's offset in the foreground. A pulse on CAL makes
+the logic hold both top plates at VCM, search an 8-bit trim code for the
+comparator from the top, and then convert again with that code. The code
+stays in use until the next calibration or reset, and it can be read on
+TRIM[7:0].
+
+The trim array
+--------------
+
+The trim is a set of NMOS gate capacitors on the preamp outputs FN and FP,
+each with its source and drain on a static trim line. A line at VSS forms the
+channel and the element adds its gate capacitance to FN or FP. A line at VDDA
+leaves only the overlap. More capacitance on FN slows FN's fall during
+integration, so the preamp needs more input to balance it and the trip point
+(the differential input at which Q turns high) rises. A code step moves about
+0.073 fF from FP to FN.
+
+Each coarse element on FN has a twin on FP driven by the complement of its
+line, so every bit moves as much capacitance off one side as onto the other
+and the sum on FN and FP stays the same for every code. Bits 2 to 0 and the
+half step TRIMH are smaller than the smallest element. Each side has a wide
+and a minimum-width element of minimum length on opposite lines, and the bit
+moves the difference of the two. The complements are made by small inverters
+inside the comparator, which switch only between trials. The sizes and their
+reasons are beside the devices in spice/pleta_comparator.spice.
+
+The code is offset binary with 128 in the middle, so bit 7 is the sign of the
+correction and bits 6 to 0 its size. TRIMH raises the trip point by about half
+a step and is only used for the last trial of a calibration.
+
+The sequence
+------------
+
+CAL is synchronised by two flip-flops like TEST and taken at the start of
+cycle 11, where a conversion ends, so the conversion under way always
+finishes. CAL must have been seen low since the last calibration, reset or
+test mode, so a CAL held high starts one calibration only. While calibrating:
+
+=========  =======================================================================
+Signal     Level
+=========  =======================================================================
+SMPB       low: the sampler is open and the bottom-plate drivers hold mid-code
+SMPT       high: the top switches hold both top plates at VCM
+TESTEN     low: the comparator reads the top plates, as in a conversion
+CLKC       every cycle
+DOUT       the last code, unchanged
+=========  =======================================================================
+
+The comparator thus sees both top plates at VCM, its common mode in
+conversion, whatever the pins do. The search starts from code 128 and tries
+bit 7, then bits 6 to 0, then the half step. Each trial waits one cycle for the
+trim lines and FN and FP to settle and then takes 16 decisions. Nine or more
+high decisions keep the trial bit, because a high decision with equal inputs
+means that the trip point is still below zero. The half-step trial raises
+TRIMH on top of the code and rounds the code up by one if it still reads high
+(at 255 the code stays). Nine trials of 17 cycles take 153 cycles, 127.5 us at
+1.2 MHz. DONE pulses for one cycle at the start of the following cycle 11,
+and conversions resume there with a fresh sample.
+
+RST_N low clears the code to 128 and stops a calibration. CAL has no effect in
+test mode. TEST raised during a calibration takes effect at the cycle 11 that
+ends it.
+
+The search registers are clocked only during a calibration, through the kit's
+clock-gating cell, so the calibration costs no clock power in conversion.
+
+Co-simulation
+-------------
+
+ngspice's d_cosim carries at most 32 bits on a port with Icarus, and the
+logic's output vector already holds 26. The trim lines therefore leave the
+co-simulated logic through a second output port of the wrapper
+(rtl/pleta_sar_cosim.sv), which d_cosim joins after the first. TRIM7 travels
+inverted, because ngspice starts with every bridge output low, and the middle
+code is then the reset state. Kit buffers drive the comparator's trim lines
+and the TRIM pins.

@@ -1,0 +1,47 @@
+import pytest
+
+from pleta import bench
+from pleta.waveform import MeasurementError
+
+DECK = """deck of a divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+.control
+set num_threads=1
+op
+let level = v(b)
+echo "level = $&level"
+{last}
+.endc
+.end
+"""
+
+
+def test_run_deck_returns_the_log_beside_the_deck(tmp_path):
+    folder = tmp_path / "run.sp.d"
+    folder.mkdir()
+    deck = folder / "divider.sp"
+    deck.write_text(DECK.format(last=""))
+    text = bench.run_deck(str(folder), str(deck))
+    assert "level = 0.75" in text
+    assert (folder / "divider.log").read_text() == text
+
+
+def test_deck_that_quits_with_an_error_fails(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DECK.format(last="quit 1"))
+    with pytest.raises(MeasurementError, match="exited 1"):
+        bench.run_deck(str(tmp_path), str(deck))
+
+
+def test_absent_deck_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        bench.run_deck(str(tmp_path), str(tmp_path / "absent.sp"))
+
+
+def test_deck_past_its_time_limit_fails(tmp_path):
+    deck = tmp_path / "slow.sp"
+    deck.write_text(DECK.format(last="tran 1n 1"))
+    with pytest.raises(MeasurementError, match="did not finish"):
+        bench.run_deck(str(tmp_path), str(deck), timeout=1)
