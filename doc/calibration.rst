@@ -77,3 +77,73 @@ co-simulated logic through a second output port of the wrapper
 inverted, because ngspice starts with every bridge output low, and the middle
 code is then the reset state. Kit buffers drive the comparator's trim lines
 and the TRIM pins.
+
+Results
+-------
+
+The rows of the calibration are the project's own, in signoff/pleta.toml.
+Their figures are in the README and the datasheet, from the CI run named
+there. The search runs on the extracted comparator with the co-simulated
+logic, with its inputs at VCM through the top switches and the multiplexer
+and each array stood in for by one cap_cmim of its 2.2 pF, and the offset deck
+of offset_sigma then measures the trip point with the code it found on the
+same sample (cal_residual). The whole converter calibrates once at tt on
+sample 2, the one of the three with the largest offset (-5.26 mV), and must
+land within one step of the comparator's search (cal_converter).
+dc_levels_calibrated converts the eight levels of dc_levels with the code of
+the search preloaded and no offset removed. Because the converter's code edges
+lie half an LSB below those of the rounding transfer, a perfect converter
+reads one LSB low at each of these levels, so that row's limit of 1 LSB
+leaves half an LSB for the trimmed offset and every other error.
+
+The offset deck and the search disagree on some samples, because the
+comparator's kickback into the multiplexer's 200 fF reservoirs shifts the trip
+point by a few tenths of a millivolt against the offset deck's stiff source
+(doc/failures.rst). The converter decides in the same surroundings as the
+search, so the code suits conversion, and the offset deck's reading of it is
+what cal_residual judges.
+
+Temperature
+-----------
+
+The trim shifts the trip point by about n U_T times the capacitance it moves
+over the capacitance of FN, and n U_T grows with absolute temperature, while
+the offset it corrects moves in its own way. A code found at one temperature
+therefore leaves a residual that grows with the distance from it. The recorded run ``make
+record-cal-temperature`` (tt, three samples, the extracted comparator,
+2026-12-26) calibrates at 27 C and then measures the offset with the same code
+at 0, 27 and 105 C:
+
+======  ======  ==========  ==========  ==========
+Sample  Code    0 C         27 C        105 C
+======  ======  ==========  ==========  ==========
+1       110     +0.66 mV    +0.51 mV    +0.10 mV
+2       171     -0.07 mV    +0.22 mV    +1.07 mV
+3       122     -0.31 mV    -0.28 mV    -0.10 mV
+======  ======  ==========  ==========  ==========
+
+Sample 2 carries the largest correction (43 codes, about 5.5 mV) and moves
+0.85 mV from 27 to 105 C, about 0.011 mV a degree. A part should therefore be
+calibrated again after its temperature has moved by more than about 25 C
+from the last calibration, or at every power-up where the temperature is not
+known.
+
+With a signal on the pins
+-------------------------
+
+The calibration holds the sampler open and the top plates at VCM, so the pins
+should not reach the comparator. The recorded run ``make record-cal-sine``
+(ss_cold at 1.08 V, sample 2, 2026-12-26, on the comparator as drawn before
+its last resizing of the SR-latch and clock-buffer PMOS, which lie off FN and
+FP) calibrates the whole converter with the pins held, then with a
+10 kHz sine at -0.5 dBFS on them, against the search on the comparator. With
+the pins held the converter and the search both found code 184. The run with
+the sine stopped with a timestep too small at 133 us, in the half-step trial,
+so no code was read, and the record stands in signoff/pending.
+
+The model
+---------
+
+The model calibrates with the same RTL. doc/model.rst gives its trim
+equations and doc/model_records.rst its residual over 200 drawn offsets with
+comparator noise.

@@ -79,6 +79,29 @@ comparator_energy at tt on the same netlist. The schematic column comes from
 record-energy-split-extracted`` with each GDS in turn (the compact one in the
 run of 17:30 on 2026-12-25).
 
+With the trim array in place of the fixed gate capacitors, the same split of
+the extracted comparator at the middle code (``make
+record-energy-split-extracted``, tt, 2026-12-26) reads:
+
+================  ====================  ======================
+Group             Before the trim (fJ)  With the trim (fJ)
+================  ====================  ======================
+Clock buffers     23.1                  22.4
+Preamp            60.0                  66.6
+Latch             16.3                  16.6
+Decided latch     33.4                  35.3
+SR latch          7.7                   7.1
+Trim inverters    (none)                0.1
+Sum               140.6                 148.2
+================  ====================  ======================
+
+The first column is the compact drawing above with the 22 fJ of the fixed gate
+capacitors booked to the preamp, as in the CI run of commit a8e0df5. Of the
+decided latch's share, 20.3 fJ passes through the detectors. The array's
+wiring is 9.6 fF a side on FN and FP against 4.25 fF before, which is where
+the preamp's extra 6.6 fJ goes. The inverters of the trim lines switch only
+between trials, so they take almost nothing.
+
 On the schematic the preamp takes the largest share, and the decided latch
 comes second, half of it through the detectors. The first drawing spent two
 and a half to four and a half times as much in every group, because its 139 fF

@@ -52,7 +52,10 @@ which held the model's SNDR near 55 dB. A gate capacitor of one pair finger
 integration time. Extracted, the noise estimate fell to 0.27 LSB and the
 energy rose from 118.6 to 140.6 fJ a decision at tt (CI run of commit
 a8e0df5). Its gate sits in inversion for as long as FN and FP are above V_TN,
-which is the whole of the integration.
+which is the whole of the integration. The offset trim array has since taken
+its place. At the middle code half of each coarse element pair is in
+inversion on each side, which holds about the same capacitance on FN and FP
+and so the integration time (doc/calibration.rst).
 
 Once a latch output has fallen far enough, a decided latch stops the internal
 clock until CLKC falls, so the comparator evaluates exactly once a CLKC pulse
@@ -118,6 +121,14 @@ TESTEN is high the logic holds the DAC at mid-code, keeps the top and bottom
 switches open, clocks the comparator every cycle and drives CMP from Q. The
 pins should sit around VDDA/2 in test mode, the comparator's common mode in
 conversion.
+
+Offset calibration
+------------------
+
+A pulse on CAL makes the logic hold both top plates at VCM and search the
+comparator's 8-bit trim code from the top, 16 decisions a trial, with a final
+half-step trial that rounds to the nearest code. doc/calibration.rst describes
+the array, the sequence and its results.
 
 Start-up
 --------

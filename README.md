@@ -11,6 +11,9 @@ The input is sampled on the bottom plates of two binary-weighted cap_cmim arrays
 while their top plates sit at mid-supply. The top plates are then released, the
 arrays switch between VREF and VSS under the SAR logic, and a double-tail
 dynamic comparator with a source-driven latch reads the top plates once a bit.
+A pulse on CAL starts a foreground calibration that trims the comparator's
+offset through an 8-bit array of gate capacitors on its preamp outputs, so that
+the transfer needs no offset correction (doc/calibration.rst).
 
 ```
  VINP ──┬─[sampler]── VSP ──[cdac P: 512..1 + dummy]── TOPP ──┬─[testmux]── CMPP ─┐
@@ -18,7 +21,7 @@ dynamic comparator with a source-driven latch reads the top plates once a bit.
  VINN ──┼─[sampler]── VSN ──[cdac N]────────────────── TOPN ──┼─[testmux]── CMPN ─┘      ▲ CLKC      │
         │                         │ DP[9:0]     [topswitch]── VCM ──[vcm]                 │           │
         └──── test path ─────────────────────────────────────────┘                        │           │
- CLK, RST_N, TEST ──────────────[sar logic: SMPB SMPT DP DN CLKC DOUT DONE CMP]────────────┴───────────┘
+ CLK, RST_N, TEST, CAL ─────────[sar logic: SMPB SMPT DP DN CLKC DOUT DONE CMP TRIM]───────┴───────────┘
 ```
 
 ## Results
@@ -119,8 +122,9 @@ installs the system packages and then runs `make test`. Recorded runs that are
 too long for CI have their own targets (`make record-crossings`,
 `record-energy-split`, `record-offset-cm`, `record-offset-split`,
 `record-sine`, `record-ends`, `record-model-spectrum`,
-`record-model-linearity`, `record-powerup`, `record-delay-curve`), and their
-results are written up in doc/.
+`record-model-linearity`, `record-powerup`, `record-delay-curve`,
+`record-model-residual`, `record-model-residual-corners`, `record-cal-sine`,
+`record-cal-temperature`), and their results are written up in doc/.
 
 ## Tools
 
@@ -144,7 +148,7 @@ results are written up in doc/.
 | flow/ | the stock flow's configuration, constraints and the per-corner slack script |
 | layout/ | the comparator layout script (klayout.db and the kit's PCells) and its picture |
 | benches/ | plain ngspice decks, one a figure, their templates, and the Icarus benches of the logic around the model |
-| pleta/ | measurements and command benches in Python (model parameters, SNDR, flow, gate netlist), and our check of two kit rules (LU.b, wide-metal spacing) |
+| pleta/ | measurements and command benches in Python (model parameters, SNDR, calibration, flow, gate netlist), and our check of two kit rules (LU.b, wide-metal spacing) |
 | records/ | configurations of the recorded runs outside CI |
 | tests/ | pytest tests of the measurements, test cases and planted faults |
 | signoff/ | the sign-off configurations (the converter, and the drawn comparator alone), the locked limits and the pending list |
