@@ -8,6 +8,8 @@ VINP_SRC vinp_src 0 @VINP@
 VINN_SRC vinn_src 0 @VINN@
 VTEST test_src 0 0
 
+* a 1 TOhm shunt on every node, as in the search deck
+.options rshunt=1e12
 .csparam vddc={vdd}
 
 .control

@@ -48,7 +48,10 @@ XBTEST test test_src vddd 0 sg13g2_buf_2
 VCAL cal_src 0 pwl(0 0 @CAL_RISE@ 0 {@CAL_RISE@+1n} {vdd} @CAL_FALL@ {vdd} {@CAL_FALL@+1n} 0)
 XBCAL cal cal_src vddd 0 sg13g2_buf_2
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node, as in the test-mode decks: without it the
+* search at ff_hot, sample 1, stopped with a timestep too small at 143.9 us,
+* after DONE. It draws at most 1.3 pA a node.
+.options method=gear reltol=1e-4 rshunt=1e12
 .csparam vddc={vdd}
 .control
 set num_threads=1

@@ -6,11 +6,14 @@ PLETA comparator delay against input
 .csparam vddc={vdd}
 .param vin = 1m
 
-XDUT INP INN CLKC Q QB VDDA 0 pleta_comparator
+XDUT INP INN CLKC Q QB TRIMHIGH 0 0 0 0 0 0 0 0 VDDA 0 pleta_comparator
 
 * Supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
+
+* Trim at the middle code 128: TRIM7 high, TRIM6 to TRIM0 and TRIMH low
+VTRIM TRIMHIGH 0 {vdd}
 
 * Inputs around VDDA/2, 1 kOhm source and DAC top plate
 VSRCP SRCP 0 PWL(0 {vdd/2-25m} 537n {vdd/2-25m} 547n {vdd/2+vin/2}

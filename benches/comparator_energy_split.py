@@ -21,6 +21,7 @@ GROUPS = (
     ("sr", {"lnb", "lpb", "qps", "qbps", "q", "qb"}),
     ("preamp", {"fn", "fp", "tail"}),
     ("latch", {"ln", "lp"}),
+    ("trim", {f"t{bit}{kind}" for bit in "76543210h" for kind in "bc"}),
 )
 LATCH_NETS = {"ln", "lp"}
 
@@ -46,7 +47,7 @@ def split_supply(text):
         keyword = words[0].lower() if words else ""
         if keyword == ".subckt" and words[1].lower() == CELL:
             inside = True
-            supply = words[2:][5]
+            supply = words[2:][-2]
             out.append(line)
             continue
         if inside and keyword == ".ends":

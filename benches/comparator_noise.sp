@@ -6,12 +6,15 @@ PLETA comparator input-referred noise, estimate from .noise
 
 * XRUN decides once in a transient and gives T_OD and the level of FN and FP
 * when the latch fires. XHOLD is the same cell frozen at that instant.
-XRUN INP INN CLKC Q QB VDDA 0 pleta_comparator
-XHOLD INP INN CLKH QH QBH VDDA 0 pleta_comparator
+XRUN INP INN CLKC Q QB TRIMHIGH 0 0 0 0 0 0 0 0 VDDA 0 pleta_comparator
+XHOLD INP INN CLKH QH QBH TRIMHIGH 0 0 0 0 0 0 0 0 VDDA 0 pleta_comparator
 
 * Supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
+
+* Trim at the middle code 128: TRIM7 high, TRIM6 to TRIM0 and TRIMH low
+VTRIM TRIMHIGH 0 {vdd}
 
 * Inputs around VDDA/2, 1 kOhm source and DAC top plate, +1 mV
 VSRCP SRCP 0 DC {vdd/2+0.5m} AC 1

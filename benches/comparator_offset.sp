@@ -3,11 +3,14 @@ PLETA comparator input offset by bisection
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddc={vdd}
 
-XDUT INP INN CLKC Q QB VDDA 0 pleta_comparator
+XDUT INP INN CLKC Q QB TRIMHIGH 0 0 0 0 0 0 0 0 VDDA 0 pleta_comparator
 
 * Supplies
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
+
+* Trim at the middle code 128: TRIM7 high, TRIM6 to TRIM0 and TRIMH low
+VTRIM TRIMHIGH 0 {vdd}
 
 * Inputs around VDDA/2, 1 kOhm source and DAC top plate
 VSRCP SRCP 0 {vdd/2}

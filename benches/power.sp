@@ -40,10 +40,14 @@ XBCAL cal cal_src vbench 0 sg13g2_buf_2
 * With the logic on transistors, gear integration stopped with a timestep too
 * small at a clock edge after a few decisions, whatever the shunt, gmin,
 * iteration limit, step limit or solver, and trapezoidal integration alone
-* stopped after 18.9 us. Trapezoidal integration with a 100 TOhm shunt on
-* every node runs through. The shunt draws at most 12 fA a node, and 10 TOhm
-* gave the same figures within 0.001 uW.
-.options method=trap rshunt=1e14
+* stopped after 18.9 us. Trapezoidal integration with a shunt on every node runs
+* through. With the trim array in the comparator, a 100 TOhm shunt stopped at
+* the clock edge of 8.43 us, and 1 TOhm, looser tolerances or a higher
+* iteration limit at 5.93 or 8.43 us, each time on the complement line of TRIMH;
+* 10 TOhm runs through. It draws at most 0.13 pA a node, and with the
+* comparator without trim 10 TOhm gave the same figures as 100 TOhm within
+* 0.001 uW.
+.options method=trap rshunt=1e13
 
 .tran 20n {tfirst + @CYCLES@ * tclk}
 .control

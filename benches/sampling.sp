@@ -126,7 +126,7 @@ VIP muxp cmpp 0
 VIN muxn cmpn 0
 VCLKC clkc_src 0 0
 XBCLKC clkc clkc_src vddd 0 sg13g2_buf_2
-XCMP cmpp cmpn clkc q qb vdda 0 pleta_comparator
+XCMP cmpp cmpn clkc q qb vdda 0 0 0 0 0 0 0 0 vdda 0 pleta_comparator
 XLQ q_n q vddd 0 sg13g2_inv_1
 XLQB qb_n qb vddd 0 sg13g2_inv_1
 

@@ -1,11 +1,16 @@
 Offset calibration
 ==================
 
-PLETA trims its comparator's offset in the foreground. A pulse on CAL makes
-the logic hold both top plates at VCM, search an 8-bit trim code for the
+PLETA's logic trims the comparator's offset in the foreground. A pulse on CAL
+makes the logic hold both top plates at VCM, search an 8-bit trim code for the
 comparator from the top, and then convert again with that code. The code
 stays in use until the next calibration or reset, and it can be read on
 TRIM[7:0].
+
+The trim array sits in the drawn comparator (layout/pleta_comparator.py,
+14.19 um by 45.22 um with the array), and every bench runs it extracted. It
+was held out of the converter for one commit, on a test-mode miss that turned
+out to be a stopped transient in the bench (doc/failures.rst).
 
 The trim array
 --------------
@@ -82,26 +87,31 @@ Results
 -------
 
 The rows of the calibration are the project's own, in signoff/pleta.toml.
-Their figures are in the README and the datasheet, from the CI run named
-there. The search runs on the extracted comparator with the co-simulated
+Their figures, from the CI run named in the README, are in the README and the
+datasheet. The search runs on the extracted comparator with the co-simulated
 logic, with its inputs at VCM through the top switches and the multiplexer
 and each array stood in for by one cap_cmim of its 2.2 pF, and the offset deck
 of offset_sigma then measures the trip point with the code it found on the
-same sample (cal_residual). The whole converter calibrates once at tt on
-sample 2, the one of the three with the largest offset (-5.26 mV), and must
-land within one step of the comparator's search (cal_converter).
-dc_levels_calibrated converts the eight levels of dc_levels with the code of
-the search preloaded and no offset removed. Because the converter's code edges
-lie half an LSB below those of the rounding transfer, a perfect converter
-reads one LSB low at each of these levels, so that row's limit of 1 LSB
-leaves half an LSB for the trimmed offset and every other error.
+same sample (cal_residual, three samples at each corner). At tt the same run
+converts the eight levels of dc_levels with that code preloaded and no offset
+removed (dc_levels_calibrated), and calibrates the model from its block
+simulations of that sample (model_trim_match), so that the search runs once
+a sample. Because the converter's code edges lie half an LSB below those of
+the rounding transfer, a perfect converter reads one LSB low at each of these
+levels, so dc_levels_calibrated's limit of 1 LSB leaves half an LSB for the
+trimmed offset and every other error. The whole converter calibrates once at
+tt on sample 2, the one of the three with the largest offset, and must land
+within one step of the comparator's search (cal_converter).
 
-The offset deck and the search disagree on some samples, because the
-comparator's kickback into the multiplexer's 200 fF reservoirs shifts the trip
-point by a few tenths of a millivolt against the offset deck's stiff source
-(doc/failures.rst). The converter decides in the same surroundings as the
-search, so the code suits conversion, and the offset deck's reading of it is
-what cal_residual judges.
+The search and the offset deck see the comparator in different surroundings:
+the search through the multiplexer's top path and its reservoirs, the offset
+deck with 1 kOhm and 2.2 pF straight at each input. While the preamp
+integrates, the input pair kicks its inputs, and behind the multiplexer the
+kick lands on the reservoirs first. With 200 fF reservoirs the two disagreed
+by up to four codes, and the search left 0.51 mV on sample 1 at tt; with the
+300 fF of the design it leaves 0.25 mV there (doc/failures.rst). The converter converts in
+the same surroundings as the search, so its code is the one that suits
+conversion.
 
 Temperature
 -----------
@@ -146,4 +156,8 @@ The model
 
 The model calibrates with the same RTL. doc/model.rst gives its trim
 equations and doc/model_records.rst its residual over 200 drawn offsets with
-comparator noise.
+comparator noise. Against the transistors on samples 1 and 2 at tt its code
+missed by 4 and 2 steps (model_trim_match allows 1): the model takes its trim
+weights from the two end codes, which cannot show the array's departure from
+binary under mismatch, and its offset from the offset deck, which differs from
+the converter's surroundings as above.

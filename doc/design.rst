@@ -84,9 +84,12 @@ rhigh divider of 4.4 MOhm with about 15 pF of cap_cmim decoupling.
 The test multiplexer connects the comparator to the top plates through small
 transmission gates, or to the pins through a T-switch whose middle node is held
 at VCM while it is off. The device next to the comparator is a long PMOS,
-because it touches a floating top plate in normal operation. A 200 fF
-cap_cmim on each comparator input absorbs the comparator's kickback in test
-mode, so that the trip point at the pins equals the comparator's own offset.
+because it touches a floating top plate in normal operation. A 300 fF
+cap_cmim on each comparator input absorbs the comparator's kickback, so that
+the trip point at the pins in test mode equals the comparator's own offset,
+and the calibration, which reads the comparator through the top path, finds
+the code that nulls the offset bench's trip point (200 fF left up to 0.51 mV
+there, and 400 fF slowed the pin path too far, doc/failures.rst).
 
 Logic
 -----

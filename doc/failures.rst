@@ -498,6 +498,68 @@ Kickback sets a different offset behind the multiplexer
    been isolated. On sample 2 the two
    surroundings agree (code 108, 0.04 mV). The converter converts in the same
    surroundings as the search, so its code is the one that suits conversion.
+   On the drawing as built, the residual bench read 0.51 mV on sample 1 (code
+   110). The third attempt doubled the reservoirs to about 400 fF (cap_cmim of
+   16.3 um a side): the search then ended on code 107 and left 0.10 mV on
+   samples 1 and 2 at tt (``signoff sim`` of the calibration bench), so the
+   kick, not the switches, set the difference. The pin path then settled too
+   slowly for test mode, whose trip error at ss_cold reached 0.98 mV on
+   sample 2 against 1 mV. At 300 fF (14.1 um a side) the search leaves 0.25 and
+   0.22 mV on samples 1 and 2 at tt, and the test-mode error at ss_cold is at
+   most 0.48 mV (both ``signoff sim``), so the reservoirs are now 300 fF. In
+   conversion they scale the comparator's signal by about 0.88 rather than
+   0.92.
+
+A stopped transient read as a test-mode miss
+   With the trim array in the converter, the CI run of commit 1df8601 (stopped
+   once its first benches had reported) showed testmode_trip at 2.29 mV at
+   ff_hot on sample 2, and the converter was given back the comparator without
+   trim for one commit. The miss was the bench's. The comparator deck had
+   stopped with a timestep too small on TRIMH's complement line 3 ns into the
+   decision at 8.02 us. ngspice exits 0 after that, goes on with the control
+   script, and the next resume starts a new transient from time zero in a new
+   plot, so the bisection lost its counter and printed the midpoint of its
+   first step, -8.0 mV, as the offset. The trip point at the pins, -5.71 mV,
+   was sound. Two further runs, with the converter's trim lines driven by
+   sg13g2_buf_8 cells and tied to the rails, read 2.27 mV because that
+   comparator deck had not changed, and were taken for a kickback effect. The command benches now fail a deck whose log shows a stopped
+   analysis or a lost vector (pleta/bench.py), and the two test-mode decks put
+   a 1 TOhm shunt on every node, with which the comparator deck runs through,
+   reads -5.46 mV, and the trip error is 0.26 mV (``signoff sim`` of testmode,
+   all three corners, three samples, worst 0.35 mV at ss_cold).
+
+The power bench stopped on the trim array
+   With the trim array, the power bench (trapezoidal integration, 100 TOhm
+   shunt) stopped with a timestep too small at the clock edge of 8.43 us.
+   Recorded attempts, each a run of the bench's deck at tt: a 1 TOhm shunt
+   stopped at the edge of 5.93 us; abstol 1e-11 and vntol 1e-5 at 8.43 us;
+   chgtol 1e-16 with 50 iterations a step at 5.93 us, each on TRIMH's
+   complement line; a 10 TOhm shunt runs through, with 0.793 uW of analog and
+   1.648 uW of logic power. A copy of the kit's models with the NMOS GIDL
+   current set to zero stopped the comparator deck above at the same instant,
+   so GIDL is not the cause, and the device that fails the Newton iteration
+   there has not been found.
+
+More stops on the trim array
+   The same stop struck three more decks with the trim array, each time on
+   TRIMH's complement line or on FN. The calibration search at ff_hot on
+   sample 1 stopped at 143.9 us, after its DONE; the comparator_trim deck at
+   ff_hot stopped 6 ns into one trial (code 132, 0.76 mV), and stopped there
+   again when every trial was made to start from a fresh operating point after
+   a reset, so the stop depends on that trial's bias alone. A copy of the deck
+   with that one trial, started the same way, ran through. The search, the
+   whole-converter calibration and the comparator_trim deck now carry the
+   same 1 TOhm shunt on every node as the test-mode decks.
+
+Per-bit trim weights for the model
+   The model takes its trim weights from the two end codes, so it assumes a
+   binary array. A second attempt at model_trim_match weighed each bit by its
+   own step from the middle code, in a trim deck that bisects eleven codes.
+   That deck ran past the bench's 25 minute limit on all three samples at tt
+   and gave no code. On sample 1 it had read bits 0 to 4 at 0.10, 0.29, 0.49,
+   1.03 and 2.10 mV by then, each within the deck's 0.05 mV resolution of 2**k
+   times the 0.130 mV mean step at tt (comparator_trim), so the end codes
+   stand and the deck is back to three codes.
 
 The trim deck searched code 0 with TRIMH high
    ngspice's ``vector(n)`` holds 0 to n-1, not zeros, so the first run of the

@@ -13,8 +13,7 @@ doc/pleta_comparator_layout.png from it with layout/picture.py.
 
 .. image:: pleta_comparator_layout.png
 
-The cell is 14.19 um wide and 45.22 um tall, 641 um2, of which the trim array
-under the comparator takes about half. Almost every wired node of the
+The cell is 13.56 um wide and 21.35 um tall. Almost every wired node of the
 comparator switches once a decision, and about 1.4 fJ comes with each
 femtofarad on them, so the drawing is kept compact: devices that share a node
 share a diffusion where they can, NMOS and PMOS gates that share a net share a
@@ -29,8 +28,7 @@ The cell is drawn about the vertical axis x = 0. From the bottom up it holds:
 Row      Type   Devices
 =======  =====  ===========================================================
 bottom   NMOS   XMTAIL, turned upright on the axis, and a substrate tie
-trim     NMOS   the trim array, one row a line, below everything else
-0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with dummies at the ends
+0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with XMCAPN and XMCAPP at the ends
 1        NMOS   cross-quad, upper half, with dummies
 2        NMOS   XMLATP and XMLATN, XMINVPN and XMINVNN
 3        PMOS   XMRSTFP and XMRSTFN on the axis, XMLATPP and XMLATPN,
@@ -72,24 +70,6 @@ CLEAR_N     XMCKBN, XMCLR       CLKCB, VSS, DEC
 Devices of one diffusion must keep the same width, length and bulk. If a
 resize breaks that, the script names the pair and stops.
 
-Trim array
-----------
-
-The trim array stands under the comparator, one row a trim line. Each row
-holds the element on FN at the right, its partner on FP mirrored at the left,
-and the small inverter that makes the row's complement on the axis. Every
-element has its inner gate under a Metal4 spine of its net, which drops
-straight from the net's level between the quad rows, so FN and FP carry the
-same short wiring. The strips of an element join on a Metal1 comb under the
-row, which takes its line from the inverter. The lines are static during a
-trial, so their own wiring does not matter. The fine bits (1, 0 and TRIMH)
-have two elements a side and a second inverter for the narrow one.
-
-Short elements weigh less drawn than their channel area says, because the
-overlap and the fringe of the gate do not scale with its length. The element
-sizes were therefore set from each bit's weight measured on the extracted cell
-(doc/failures.rst), not from the schematic.
-
 Input pair
 ----------
 
@@ -98,11 +78,18 @@ width and one finger. The lower row reads AABB and the upper row BBAA, so the
 pair is a common-centroid cross-quad. Each row shares one diffusion, with TAIL
 on the outer and middle strips and the drains (FN, FP) on the two strips
 between. A device of one finger's size stands at each end of both rows on its
-own diffusion, with gate, source and drain on VSS, so LVS drops them. An end
-device sharing the end strip would put its gate capacitance on TAIL. The fixed
-gate capacitors that once stood at the ends of the lower row are gone, because
-the trim array now sets the capacitance of FN and FP, and their Metal4 spines
-reach the two nets between the rows.
+own diffusion, with source and drain on VSS. In the upper row these are dummies
+with their gates on VSS too, so LVS drops them. In the lower row they are the
+gate capacitors XMCAPN and XMCAPP of the schematic, each beside the half of the
+pair that drives its net, with its gate on FN or FP. An end device sharing the
+end strip would put its gate capacitance on TAIL.
+
+The capacitors' gates are contacted at the lower of the two drain levels and
+rise in Metal1 to the upper one, so FN and FP carry the same riser although
+they cross on different levels, and each joins its net's Metal2 level. A
+0.46 um Metal2 stub on FP's level balances the 0.04 fF that FN still picks up
+from its level. Without the stub the drawn comparator had 0.17 mV of offset at
+tt, and with a poly riser to each net's own level 0.25 mV.
 
 Each drain strip runs to the level of its own net between the rows, where FN
 and FP cross on two Metal2 levels. A drain that comes down from the upper row

@@ -28,7 +28,7 @@ at VREF or VSS. The arrays' data inputs are active low and pleta_adc drives the
 P array from DN, so a high DP bit puts its P plate at VREF, and a high DN bit
 its N plate. The dummy's plate ``VBD`` goes to VSS. ``CPAR`` is the fixed
 capacitance from the top plate to ground (the wire load, the test
-multiplexer's 200 fF reservoir, switch junctions and the comparator input). It
+multiplexer's 300 fF reservoir, switch junctions and the comparator input). It
 attenuates the DAC and the input alike, so it scales the top-plate difference
 but moves no code edge unless the two sides differ.
 

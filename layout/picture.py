@@ -9,7 +9,7 @@ import pya
 
 HEIGHT = 1000
 # Drawn layers only, because the kit's marker layers (HeatTrans, Substrate, nBuLay) hide the devices
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0), (14, 0)}
 
 source = globals().get("gds")
 target = globals().get("png")

@@ -14,11 +14,23 @@ OUTPUT = "build/layout/pleta_comparator.gds"
 CELL = "pleta_comparator"
 
 QUAD = ("XMPAIRP", "XMPAIRN")
-# gate capacitors of FN and FP, drawn as the lower quad row's end devices
-QUAD_CAPS = ("XMCAPN", "XMCAPP")
-# Metal2 stub that gives FP the extracted capacitance of FN, whose riser to the upper
-# level picks up 0.04 fF more. Without it the drawn comparator had 0.17 mV of offset.
-BALANCE = 460
+
+# Trim rows from the top down: the element on FN, its partner on FP, and the inverter of
+# the row (NMOS, PMOS)
+TRIM_ROWS = (
+    ("XMTRIMN7", "XMTRIMP7", ("XMTINVN7", "XMTINVP7")),
+    ("XMTRIMN6", "XMTRIMP6", ("XMTINVN6", "XMTINVP6")),
+    ("XMTRIMN5", "XMTRIMP5", ("XMTINVN5", "XMTINVP5")),
+    ("XMTRIMN4", "XMTRIMP4", ("XMTINVN4", "XMTINVP4")),
+    ("XMTRIMN3", "XMTRIMP3", ("XMTINVN3", "XMTINVP3")),
+    ("XMTRIMN2", "XMTRIMP2", ("XMTINVN2", "XMTINVP2")),
+    ("XMTRIMN1W", "XMTRIMP1W", ("XMTINVN1", "XMTINVP1")),
+    ("XMTRIMN1N", "XMTRIMP1N", ("XMTINVN1C", "XMTINVP1C")),
+    ("XMTRIMN0W", "XMTRIMP0W", ("XMTINVN0", "XMTINVP0")),
+    ("XMTRIMN0N", "XMTRIMP0N", ("XMTINVN0C", "XMTINVP0C")),
+    ("XMTRIMNHW", "XMTRIMPHW", ("XMTINVNH", "XMTINVPH")),
+    ("XMTRIMNHN", "XMTRIMPHN", ("XMTINVNHC", "XMTINVPHC")),
+)
 
 # Devices that share one diffusion, with the nets of their strips from left to right
 CHAINS = {
@@ -43,6 +55,8 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 PIN = 2
@@ -57,7 +71,7 @@ POLY_PAD = 300
 M1_PAD = 310
 STACK_PAD = 380
 GATE_DROP = 420
-WIDTH = {METAL1: 160, METAL2: 200, METAL3: 200, GATPOLY: 130}
+WIDTH = {METAL1: 160, METAL2: 200, METAL3: 200, METAL4: 200, GATPOLY: 130}
 WELL_ENCLOSURE = 310
 PSD_MARGIN = 180
 
@@ -172,6 +186,12 @@ class Drawing:
         """Via on a short strip, with enough Metal1 around it for the area rule."""
         self.via1(x, y)
         self.box(METAL1, x - 165, y - VIA / 2 - 50, x + 165, y + VIA / 2 + 50)
+
+    def via3(self, x, y):
+        """Metal3 to Metal4 at one spot, with a Metal3 pad large enough on its own."""
+        self.square(VIA3, x, y, VIA)
+        self.square(METAL3, x, y, STACK_PAD)
+        self.landing(METAL4, x, y, True)
 
     def bar_stack(self, x, y):
         """Metal1 to Metal3 at one spot, on a flat Metal2 bar that fits between two levels."""
@@ -315,19 +335,7 @@ def quad_parts(drawing, devices):
 
     # AABB in the lower row and BBAA in the upper one: common centroid, and each row is its
     # own mirror image with the partners swapped, so FN and FP are drawn alike. The end
-    # devices stand on their own diffusion with both strips on the bulk, because one
-    # sharing a strip would load that strip with its gate. In the upper row they are
-    # dummies with their gates on the bulk. In the lower row they are the gate capacitors
-    # of FN and FP, each beside the half of the pair that drives its net.
-    for name, drain in zip(QUAD_CAPS, (first["drain"], second["drain"])):
-        cap = devices.get(name)
-        if cap is None:
-            fail(f"the netlist has no {name}")
-        if (cap["kind"], cap["gate"], cap["ng"]) != (first["kind"], drain, 1) or \
-                {cap["drain"], cap["source"], cap["bulk"]} != {bulk}:
-            fail(f"{name} is not a one-finger {first['kind']} from {drain} to {bulk}")
-        if abs(cap["w"] - finger) > 1 or abs(cap["l"] - first["l"]) > 1:
-            fail(f"{name} is not the size of one finger of {QUAD[0]}")
+    # devices are dummies on their own diffusion, gates and both strips on the bulk.
     params = {"w": um(4 * finger), "l": um(first["l"]), "ng": "4"}
     single = {"w": um(finger), "l": um(first["l"]), "ng": "1"}
     rows = {}
@@ -335,12 +343,8 @@ def quad_parts(drawing, devices):
         main = Part(drawing, row, first["kind"], params,
                     [tail, left["drain"], tail, right["drain"], tail],
                     [left["gate"], left["gate"], right["gate"], right["gate"]])
-        if row == "QUAD_LOWER":
-            ends = [Part(drawing, name, first["kind"], single, [bulk, bulk], [devices[name]["gate"]])
-                    for name in QUAD_CAPS]
-        else:
-            ends = [Part(drawing, f"{row}_DUMMY{side}", first["kind"], single, [bulk, bulk], [bulk], dummy=True)
-                    for side in "LR"]
+        ends = [Part(drawing, f"{row}_DUMMY{side}", first["kind"], single, [bulk, bulk], [bulk], dummy=True)
+                for side in "LR"]
         rows[row] = [ends[0], main, ends[1]]
     return rows
 
@@ -355,8 +359,9 @@ def tie_part(drawing, kind, net, name):
 # The cell is drawn about the axis x = 0. Partners stand at mirrored places, so the
 # right-hand half (FN, LN, LNB, QB) and the left-hand half (FP, LP, LPB, Q) are wired
 # alike, and every track that joins the halves is one of a pair. From the bottom up:
-# the tail device and the input crossings, the cross-quad, the latch NMOS, the latch
-# PMOS with the resets and detectors, the loads, and the logic (an NMOS and a PMOS row).
+# the trim array, the tail device and the input crossings, the cross-quad, the latch
+# NMOS, the latch PMOS with the resets and detectors, the loads, and the logic (an NMOS
+# and a PMOS row).
 
 LATCH_GATE_X = 1360     # latch gate columns at +-LATCH_GATE_X
 PAD_X = 1360            # input pads on the cross-quad bars
@@ -471,25 +476,8 @@ def draw(drawing, ports, devices):
             strips = sorted(end.placed(box).center().x for box, _ in end.strips)
             gate = end.gate(0)
             gate_x = gate.center().x
-            if end.dummy:
-                d.box(GATPOLY, gate_x - POLY_PAD / 2, edge + direction * 100, gate_x + POLY_PAD / 2, pad_y)
-                d.contact(gate_x, pad_y)
-            else:
-                # Both gates are contacted at the lower level and rise in Metal1 to the
-                # upper one, so FN and FP carry the same riser whichever level is theirs.
-                net = end.gates[0][1]
-                level = levels[net]
-                low, high = min(levels.values()), max(levels.values())
-                d.box(GATPOLY, gate_x - POLY_PAD / 2, quad_height - 100, gate_x + POLY_PAD / 2, low)
-                d.contact(gate_x, low)
-                d.box(METAL1, gate_x - M1_PAD / 2, low, gate_x + M1_PAD / 2, high)
-                d.via1(gate_x, level)
-                inner = min(ends[net]) if gate_x < 0 else max(ends[net])
-                d.wire(METAL2, [(gate_x, level), (inner, level)])
-                if level == low:
-                    side = 1 if gate_x > 0 else -1
-                    d.wire(METAL2, [(gate_x, level), (gate_x + side * BALANCE, level)])
-                used.add(end.name)
+            d.box(GATPOLY, gate_x - POLY_PAD / 2, edge + direction * 100, gate_x + POLY_PAD / 2, pad_y)
+            d.contact(gate_x, pad_y)
             for x in strips:
                 d.wire(METAL1, [(x, edge - direction * 100), (x, pad_y)])
             d.wire(METAL1, [(strips[0], pad_y), (strips[1], pad_y)])
@@ -748,6 +736,9 @@ def draw(drawing, ports, devices):
                 lnb_top=pmos_y + reset_ln.height, lnb_x=lnb_top, vdd_x=vdd_x, rail=rail,
                 ground_x=ground_x, rail_y=rail_y, clock_x=clock_x, load_top=load_y + load_n.height)
     draw_logic(d, devices, core, (vss, vdd, dec_net, clki_net, lnb_net, lpb_net), single, chain)
+    draw_trim(d, devices, used, dict(fn_level=fn_level, fp_level=fp_level, fn_end=max(ends[fn_net]),
+                                     fp_end=min(ends[fp_net]), rail_y=rail_y, rail=rail, vdd_x=vdd_x),
+              (vss, vdd, fn_net, fp_net))
 
     missing = sorted(set(devices) - used)
     if missing:
@@ -840,6 +831,11 @@ def draw_logic(d, devices, core, nets, single, chain):
     column(dec_n.gate(0).top - 50, dec_p.gate(0).bottom + 50, dec_n.gx(0))
     strap = min(hold_n.gate(0).right, hold_p.gate(0).right) - 270
     column(hold_n.gate(0).top - 50, hold_p.gate(0).bottom + 50, strap, POLY_PAD)
+
+    # the inner strips of the NOR PMOS alone are under the Metal1 area rule
+    for part, device in ((nor_q_p, "XMQP1"), (nor_qb_p, "XMQBP1")):
+        inner = part.strip(devices[device]["drain"])
+        d.box(METAL1, inner.left - 40, inner.bottom - 50, inner.right + 40, inner.top + 50)
 
     # SR latch: Q and QB from the NMOS drain up to the PMOS drain, crossed on the axis on the
     # second and fourth levels
@@ -985,6 +981,172 @@ def draw_logic(d, devices, core, nets, single, chain):
     d.wire(METAL3, [(x, core["rail"]), (x, supply_rail)])
     d.pin(METAL3, vdd, x, (core["rail"] + supply_rail) / 2, 100, 300)
     return supply_rail
+
+
+# The trim array stands under the comparator. Each row holds one element on FN at the
+# right, its partner on FP mirrored at the left, and the inverter of its line on the
+# axis. Every element has its inner gate under the Metal4 spine of its net, which
+# falls straight from the net's level between the quad rows, so FN and FP carry
+# the same short wiring, and in Metal4 less of it to the substrate than in Metal3. The strips of an element join on a Metal1 comb under the
+# row, which takes its line from the inverter. Lines are static during a trial, so
+# their own wiring is of no concern.
+
+TRIM_PITCH = 1600       # least row pitch
+GATE_X = 2700           # inner gate of every element, under its spine
+INVERTER_X = 400        # inner edge of the inverter devices
+COMB_DROP = 250         # comb under the active area
+BAR_RISE = 650          # poly pads over the active area
+LINK_X = 1600           # Metal2 jog of a line that comes from the inverter input
+ELEMENT_RISE = 300      # element pads over the gate ends, clear of the strips
+
+
+def draw_trim(d, devices, used, core, nets):
+    vss, vdd, fn_net, fp_net = nets
+
+    # the first row keeps room for a well tie under the ground rail
+    top_y = core["rail_y"] - 500 - 700 - 900 - 1300
+    rows = []
+    y = top_y + TRIM_PITCH
+    for index, (fn_name, fp_name, inverter) in enumerate(TRIM_ROWS):
+        for name in (fn_name, fp_name) + inverter:
+            if name not in devices:
+                fail(f"the netlist has no {name}")
+        right = single_part(d, used, devices, fn_name)
+        # a tall element needs more room under the comb of the row above
+        y -= max(TRIM_PITCH, right.height + 1350)
+        right.place(grid(GATE_X - (right.gates[0][0].center().x - right.active.left)), y)
+        left = single_part(d, used, devices, fp_name)
+        left.place(grid(-GATE_X - left.width + (left.gates[0][0].center().x - left.active.left)), y, mirrored=True)
+        row = dict(y=y, right=right, left=left,
+                   fn_line=devices[fn_name]["drain"], fp_line=devices[fp_name]["drain"])
+        for name, gate in ((fn_name, fn_net), (fp_name, fp_net)):
+            device = devices[name]
+            if device["gate"] != gate or device["source"] != device["drain"] or device["bulk"] != vss \
+                    or device["kind"] != "nmos":
+                fail(f"{name} is no NMOS from {gate} to one trim line")
+        n_name, p_name = inverter
+        n_device, p_device = devices[n_name], devices[p_name]
+        if n_device["gate"] != p_device["gate"] or n_device["drain"] != p_device["drain"] \
+                or n_device["source"] != vss or p_device["source"] != vdd:
+            fail(f"{n_name} and {p_name} are no inverter")
+        n_part = single_part(d, used, devices, n_name)
+        n_part.place(-INVERTER_X - n_part.width, y)
+        p_part = single_part(d, used, devices, p_name)
+        p_part.place(INVERTER_X, y, mirrored=True)
+        row["inverter"] = (n_part, p_part, n_device["gate"], n_device["drain"])
+        rows.append(row)
+
+    pad_y = BAR_RISE
+    bottom_y = rows[-1]["y"]
+
+    for row in rows:
+        y = row["y"]
+        for part, side in ((row["right"], 1), (row["left"], -1)):
+            # gates joined over the row, with the pad on the spine; strips down to the comb
+            gates = [part.gate(index) for index in range(len(part.gates))]
+            strips = sorted(part.placed(box).center().x for box, _ in part.strips)
+            top = max(gate.top for gate in gates)
+            row["element_pad"] = top + ELEMENT_RISE
+            x = side * GATE_X
+            if len(gates) > 1:
+                d.box(GATPOLY, min(gate.left for gate in gates), top + ELEMENT_RISE - 65,
+                      max(gate.right for gate in gates), top + ELEMENT_RISE + 65)
+            for gate in gates:
+                d.box(GATPOLY, gate.left, top - 50, gate.right, top + ELEMENT_RISE)
+            d.contact(x, top + ELEMENT_RISE)
+            d.stack(x, top + ELEMENT_RISE)
+            d.via3(x, top + ELEMENT_RISE)
+            comb_y = y - COMB_DROP
+            for strip_x in strips:
+                d.wire(METAL1, [(strip_x, part.box.bottom + 100), (strip_x, comb_y)])
+            d.wire(METAL1, [(strips[0], comb_y), (strips[-1], comb_y)])
+        row["comb_y"] = y - COMB_DROP
+        # inner strips, on a 10 nm grid so that the vias centred on them stay on the 5 nm grid
+        right_strips = [row["right"].placed(box).center().x for box, _ in row["right"].strips]
+        left_strips = [row["left"].placed(box).center().x for box, _ in row["left"].strips]
+        row["inner"] = (grid(min(right_strips), 10), grid(max(left_strips), 10))
+
+    # FN and FP spines in Metal4, from their levels between the quad rows to the last row
+    for side, level, end in ((1, core["fn_level"], core["fn_end"]), (-1, core["fp_level"], core["fp_end"])):
+        x = side * GATE_X
+        d.wire(METAL2, [(end, level), (x, level)])
+        d.via2(x, level)
+        d.via3(x, level)
+        d.wire(METAL4, [(x, level), (x, rows[-1]["element_pad"])])
+
+    # inverters and the links of the lines
+    ground_spine = None
+    supply_spine = None
+    for index, row in enumerate(rows):
+        y, comb_y = row["y"], row["comb_y"]
+        right_inner, left_inner = row["inner"]
+        n_part, p_part, in_net, out_net = row["inverter"]
+        n_out, p_out = n_part.sx(out_net), p_part.sx(out_net)
+        ground_spine = n_part.sx(vss)
+        supply_spine = p_part.sx(vdd)
+        # drains joined low, gates joined on a bar over the pair with the input pad on the axis
+        d.wire(METAL1, [(n_out, y + 120), (p_out, y + 120)])
+        n_gate, p_gate = n_part.gate(0), p_part.gate(0)
+        d.box(GATPOLY, n_gate.left, n_gate.top - 50, n_gate.right, y + pad_y)
+        d.box(GATPOLY, p_gate.left, p_gate.top - 50, p_gate.right, y + pad_y)
+        d.box(GATPOLY, n_gate.left, y + pad_y - 150, p_gate.right, y + pad_y + 150)
+        d.contact(0, y + pad_y)
+        d.via1(0, y + pad_y)
+        d.box(METAL2, -400, y + pad_y - 100, 400, y + pad_y + 100)
+        above = rows[index - 1] if index else None
+        if above and above["inverter"][2] == in_net:
+            # second inverter of a line: its input joins the first on the axis
+            d.wire(METAL2, [(0, y + pad_y), (0, above["y"] + pad_y)])
+        else:
+            d.pin(METAL2, in_net, 0, y + pad_y, 145, 100)
+        # each comb takes its line from the input pad, through a jog, or from the drain on its side
+        for side, line, inner, drain in ((1, row["fn_line"], right_inner, p_out), (-1, row["fp_line"], left_inner, n_out)):
+            if line == in_net:
+                d.wire(METAL2, [(0, y + pad_y), (side * LINK_X, y + pad_y), (side * LINK_X, comb_y), (inner, comb_y)])
+            elif line == out_net:
+                d.wire(METAL1, [(drain, y + 120), (drain, comb_y)], VIA + 20)
+                d.via1(drain, comb_y, m2_vertical=False)
+                d.wire(METAL2, [(drain, comb_y), (inner, comb_y)])
+            else:
+                fail(f"row {index} has an element on {line}, which its inverter neither takes nor drives")
+            d.via1(inner, comb_y, m2_vertical=False)
+
+    # supply spines through every row, ties under the last one
+    ties_y = bottom_y - COMB_DROP - 1600
+    ground_tap = tie_part(d, "nmos", vss, "TIE_TRIM")
+    ground_tap.place(ground_spine - ground_tap.width / 2, ties_y - ground_tap.height / 2)
+    well_tap = tie_part(d, "pmos", vdd, "TIE_TRIM_WELL")
+    well_tap.place(supply_spine - well_tap.width / 2, ties_y - well_tap.height / 2)
+    d.wire(METAL1, [(ground_spine, ties_y), (ground_spine, core["rail_y"])])
+    # a second well tie over the first row, for the latch-up distance
+    top_tap = tie_part(d, "pmos", vdd, "TIE_TRIM_WELL_TOP")
+    top_tap.place(supply_spine - top_tap.width / 2, top_y + 1500 - top_tap.height / 2)
+    d.wire(METAL1, [(supply_spine, ties_y), (supply_spine, top_y + 1500)])
+    inverters = [part for row in rows for part in row["inverter"][:2]]
+    p_parts = [part for part in inverters if part.kind == "pmos"]
+    d.box(NWELL, min(part.box.left for part in p_parts) - WELL_ENCLOSURE, well_tap.box.bottom - 240,
+          max(part.box.right for part in p_parts) + WELL_ENCLOSURE, top_tap.box.top + 240)
+    implants = [part.placed(part.implant) for part in p_parts]
+    d.box(PSD, min(part.box.left for part in p_parts) - PSD_MARGIN, min(box.bottom for box in implants),
+          max(part.box.right for part in p_parts) + PSD_MARGIN, max(box.top for box in implants))
+
+    # supply from the riser of the latch row down the right side, in under the ties
+    supply_y = ties_y - 900
+    x = core["vdd_x"]
+    d.wire(METAL3, [(x, core["rail"]), (x, supply_y)])
+    d.via2(x, supply_y, m2_vertical=False, m3_vertical=True)
+    d.wire(METAL2, [(x, supply_y), (supply_spine, supply_y)])
+    d.via1(supply_spine, supply_y)
+    d.wire(METAL1, [(supply_spine, ties_y), (supply_spine, supply_y)])
+
+
+def grid(value, step=5):
+    return step * round(value / step)
+
+
+def single_part(d, used, devices, name):
+    used.add(name)
+    return device_part(d, name, devices[name])
 
 
 def finish(drawing):

@@ -54,10 +54,29 @@ def run_logged(command, log, cwd, timeout, environment=None):
     return text
 
 
-def run_deck(rundir, deck, timeout=DECK_TIMEOUT):
-    """ngspice in batch mode on a deck, from the run folder, with its log beside the deck."""
+# ngspice leaves the control script running after an analysis stops: a later
+# resume starts a new run from time zero and the script's vectors are gone.
+# Its exit code stays 0, so the log is the only witness.
+ABORTED = ("Timestep too small", "simulation(s) aborted", "no such vector", "is not available")
+
+
+def check_log(text, log):
+    """An analysis that stopped, or a script that lost its vectors, fails the deck."""
+    for line in text.splitlines():
+        if any(mark in line for mark in ABORTED):
+            raise MeasurementError(f"ngspice stopped: {line.strip()[-160:]}, see {log}")
+    return text
+
+
+def run_deck(rundir, deck, timeout=DECK_TIMEOUT, retries=False):
+    """ngspice in batch mode on a deck, from the run folder, with its log beside the deck.
+
+    retries is for a deck that runs each trial as a transient of its own, runs
+    a stopped one again, and quits non-zero when that fails too.
+    """
     log = os.path.splitext(deck)[0] + ".log"
-    return run_logged(["ngspice", "-b", deck], log, rundir, timeout)
+    text = run_logged(["ngspice", "-b", deck], log, rundir, timeout)
+    return text if retries else check_log(text, log)
 
 
 def figure(text, name, deck):

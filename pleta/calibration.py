@@ -27,6 +27,11 @@ CONVERTER_TEMPLATE = "cal_converter_template.sp"
 OFFSET_DECK = "comparator_offset.sp"
 LEVELS_DECK = "dc_levels.sp"
 
+# At typical, where the model takes its parameters, the residual bench also
+# converts the eight levels with the code it found and calibrates the model on
+# the same sample, so that the search runs once there.
+TYPICAL = "tt"
+
 # The converter calibrates once, on the sample of the three at tt whose
 # comparator offset is largest (cal_residual's samples, offset_sigma's run).
 CONVERTER_SAMPLE = 2
@@ -232,13 +237,20 @@ def measure_residual():
     code, done, search_draws = run_search(root, rundir, header, cells, cell_text)
     offset, offset_draws = run_offset(root, rundir, header, cells, cell_text, code)
     same_draws(search_draws, offset_draws, count, "the calibration and offset decks")
-    return {
+    figures = {
         "code": code,
         "calibration_us": 1e6 * done,
         "trimmed_offset_mv": offset,
         "residual_mv": abs(offset),
         "devices_compared": count,
     }
+    if bench.environment("SIGNOFF_CORNER") == TYPICAL:
+        figures.update(levels_with_code(root, rundir, header, cells, cell_text, code, search_draws, count))
+        from . import model_bench  # which imports this module
+        model = model_bench.trim_against(root, rundir, code)
+        figures.update({name if name.startswith("model_") else "model_" + name: value
+                        for name, value in model.items()})
+    return figures
 
 
 def sine_inputs(vref, frequency=SINE_FREQUENCY, level_db=SINE_LEVEL_DB):
@@ -305,14 +317,8 @@ def level_errors(pairs, vref):
     return codes - sar.ideal_code(vd, vref)
 
 
-def measure_levels():
-    """The eight DC levels with the comparator's calibrated code preloaded, no offset removed."""
-    root = os.getcwd()
-    rundir, header, cells, cell_text = bench.command_netlist()
-    prepare(rundir)
-    count = len(converter.comparator_devices(cell_text))
-    code, _, search_draws = run_search(root, rundir, header, cells, cell_text)
-
+def levels_with_code(root, rundir, header, cells, cell_text, code, search_draws, count):
+    """The eight DC levels of the whole converter with a code preloaded, no offset removed."""
     deck = converter.converter_deck(root, rundir, header, cells, cell_text, LEVELS_DECK, {}, "cal_dc_levels")
     with open(deck) as handle:
         text = handle.read()
@@ -323,10 +329,10 @@ def measure_levels():
 
     pairs = converter.conversions(rundir, bench.corner_value("vdd"))
     errors = level_errors(pairs, bench.corner_value("vref"))
-    figures = {"code": code}
+    figures = {}
     for index, ((_, level_code), error) in enumerate(zip(pairs, errors)):
-        figures[f"code_{index}"] = int(level_code)
-        figures[f"error_{index}_lsb"] = int(error)
+        figures[f"level_code_{index}"] = int(level_code)
+        figures[f"level_error_{index}_lsb"] = int(error)
     figures["max_error_lsb"] = float(np.max(np.abs(errors)))
     return figures
 
@@ -357,7 +363,6 @@ MEASURES = {
     "residual": measure_residual,
     "converter": measure_converter,
     "converter_sine": lambda: measure_converter(sine=True),
-    "levels": measure_levels,
     "temperature": measure_temperature,
 }
 

@@ -146,11 +146,9 @@ def measure_match():
 
 
 # Calibration against the transistors
-def measure_trim():
-    root = os.getcwd()
-    rundir, header, cells, cell_text = bench.command_netlist()
+def trim_against(root, rundir, transistor_code):
+    """The model's calibration at the run's corner and seed, against the code the transistors found."""
     parameters, figures = model_params.measure_blocks(rundir, root, trim=True)
-    transistor_code = calibration.transistor_code(rundir, root, header, cells)
 
     # Without noise, as in model_match: the transistors are silent in a
     # transient, so every one of their 16 decisions a trial agrees.
@@ -164,6 +162,13 @@ def measure_trim():
         "model_residual_mv": 1e3 * abs(trip),
         "model_seed": model_seed,
     }, **figures)
+
+
+def measure_trim():
+    """The search on the transistors, then the model's calibration on the same sample."""
+    root = os.getcwd()
+    rundir, header, cells, _ = bench.command_netlist()
+    return trim_against(root, rundir, calibration.transistor_code(rundir, root, header, cells))
 
 
 def main(arguments=None):

@@ -272,12 +272,12 @@ def block_deck(source, header, cells):
     return "\n".join([title, f".include {header}", f".include {cells}", body])
 
 
-def run_block(rundir, root, bench_deck, header, cells):
+def run_block(rundir, root, bench_deck, header, cells, retries=False):
     name = os.path.basename(bench_deck)
     deck = os.path.join(rundir, name if name.startswith("model_") else "model_" + name)
     with open(deck, "w") as handle:
         handle.write(block_deck(os.path.join(root, "benches", bench_deck), header, cells))
-    return bench.run_deck(rundir, deck), deck
+    return bench.run_deck(rundir, deck, retries=retries), deck
 
 
 def comparator_offset(rundir, root, header, cells):
@@ -353,7 +353,8 @@ def check_trim_ports(cell_text):
 def comparator_trim(rundir, root, header, cells, cell_text):
     """Trim weights and figures, by the bisection of benches/model_trim.sp at three codes."""
     check_trim_ports(cell_text)
-    text, deck = run_block(rundir, root, "model_trim.sp", header, cells)
+    # The trim deck runs a transient a trial and retries a stopped one with a finer step.
+    text, deck = run_block(rundir, root, "model_trim.sp", header, cells, retries=True)
     return trim_weights(trim_trips(text, deck))
 
 

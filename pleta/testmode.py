@@ -22,7 +22,7 @@ PORTS = ("vinp vinn clk rst_n test cal " + " ".join(f"dout{bit}" for bit in rang
 # because the kit draws mismatch in expansion order: only then does a seed give
 # the comparator the same devices in both.
 COMPARATOR = {
-    "DUT": "XCMP vinp vinn clkc q qb vdda 0 pleta_comparator",
+    "DUT": "XCMP vinp vinn clkc q qb vdda 0 0 0 0 0 0 0 0 vdda 0 pleta_comparator",
     "FIXTURE": "\n".join([
         "* clock and loads as the converter gives them",
         "XCLKC clkc clk vddd 0 sg13g2_inv_2",

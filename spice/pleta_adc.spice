@@ -4,7 +4,7 @@
 + DONE CMP TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VDDD VREF VSS
 
 * comparator first: the kit draws mismatch in expansion order
-XCMP CMPP CMPN CLKC Q QB VDDA VSS pleta_comparator
+XCMP CMPP CMPN CLKC Q QB TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMH VDDA VSS pleta_comparator
 
 * sampling path and DAC
 * The arrays' data inputs are active low: a high DP puts the P plates at VREF.

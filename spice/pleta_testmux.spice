@@ -33,9 +33,16 @@ XINS MIDN TESTEN_N VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * When CLKC rises, the input pair's gates draw charge from the inputs. Behind
 * the pin path alone (0.13 to 0.65 MOhm) both inputs dip by about 220 mV
 * during the decision, and the path mismatch turns that into millivolts of
-* differential error. About 200 fF holds the dip near 20 mV and leaves the
-* pin path time constant near 170 ns at ss_cold, well inside a clock cycle.
-XCP CMPP VSS cap_cmim w=11.5u l=11.5u
-XCN CMPN VSS cap_cmim w=11.5u l=11.5u
+* differential error; 200 fF held the dip near 20 mV. The calibration reads
+* the comparator through the top path, where the kick lands on the
+* reservoirs first: with 200 fF the search ended 0.51 mV off the offset
+* bench's zero at tt (sample 1), with 300 fF 0.25 mV. 400 fF left 0.10 mV but
+* slowed the pin path to about 340 ns at ss_cold, and the test-mode trip
+* error rose to 0.98 mV there. About 300 fF keeps the test-mode error within
+* 0.5 mV and the pin path near 255 ns at ss_cold. In conversion each
+* reservoir hangs on its top plate and scales the comparator's signal by
+* about 0.88.
+XCP CMPP VSS cap_cmim w=14.1u l=14.1u
+XCN CMPN VSS cap_cmim w=14.1u l=14.1u
 
 .ends pleta_testmux

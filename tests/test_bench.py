@@ -1,7 +1,11 @@
+import os
+
 import pytest
 
 from pleta import bench
 from pleta.waveform import MeasurementError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 DECK = """deck of a divider
 V1 a 0 1
@@ -45,3 +49,24 @@ def test_deck_past_its_time_limit_fails(tmp_path):
     deck.write_text(DECK.format(last="tran 1n 1"))
     with pytest.raises(MeasurementError, match="did not finish"):
         bench.run_deck(str(tmp_path), str(deck), timeout=1)
+
+
+def test_log_of_a_stopped_transient_fails():
+    # Excerpt of the test-mode comparator deck's log at ff_hot, sample 2, with
+    # the comparator with the trim array: the transient stopped, the resume
+    # started again from zero and the bisection lost its counter.
+    with open(os.path.join(CASES, "ngspice_stopped.log")) as handle:
+        text = handle.read()
+    with pytest.raises(MeasurementError, match="Timestep too small"):
+        bench.check_log(text, "testmode_comparator.log")
+
+
+def test_script_that_reads_a_lost_vector_fails(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DECK.format(last="let lost = count + 1"))
+    with pytest.raises(MeasurementError, match="ngspice stopped"):
+        bench.run_deck(str(tmp_path), str(deck))
+
+
+def test_clean_log_passes():
+    assert bench.check_log("level = 0.75\n", "divider.log") == "level = 0.75\n"
