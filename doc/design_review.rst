@@ -274,8 +274,10 @@ findings, with what was done:
      - breaks the 30-minute CI aim
      - cal_residual runs the search on the comparator with the co-simulated
        logic, the whole converter calibrates once at tt (cal_converter), and
-       dc_levels_calibrated preloads the code found on the comparator.
-     - the CI run times in the README (@CI@)
+       dc_levels_calibrated preloads the code found on the comparator. At tt
+       the same run converts the levels and calibrates the model, so the
+       search runs once a sample.
+     - the CI run times in the README
    * - 16
      - Gating DOUT and the calibration registers still leaves about 26 sinks
        clocked every cycle, so the logic power stays near 1.3 uW, not the
