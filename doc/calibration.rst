@@ -120,16 +120,16 @@ The trim shifts the trip point by about n U_T times the capacitance it moves
 over the capacitance of FN, and n U_T grows with absolute temperature, while
 the offset it corrects moves in its own way. A code found at one temperature
 therefore leaves a residual that grows with the distance from it. The recorded run ``make
-record-cal-temperature`` (tt, three samples, the extracted comparator,
-2026-12-26) calibrates at 27 C and then measures the offset with the same code
-at 0, 27 and 105 C:
+record-cal-temperature`` (tt, three samples, the extracted comparator, the
+multiplexer's reservoirs at 300 fF, commit b43a543, 2026-12-26) calibrates at 27 C and then measures the offset with the
+same code at 0, 27 and 105 C:
 
 ======  ======  ==========  ==========  ==========
 Sample  Code    0 C         27 C        105 C
 ======  ======  ==========  ==========  ==========
-1       110     +0.66 mV    +0.51 mV    +0.10 mV
+1       108     +0.40 mV    +0.25 mV    -0.25 mV
 2       171     -0.07 mV    +0.22 mV    +1.07 mV
-3       122     -0.31 mV    -0.28 mV    -0.10 mV
+3       123     -0.16 mV    -0.10 mV    +0.07 mV
 ======  ======  ==========  ==========  ==========
 
 Sample 2 carries the largest correction (43 codes, about 5.5 mV) and moves
@@ -143,21 +143,25 @@ With a signal on the pins
 
 The calibration holds the sampler open and the top plates at VCM, so the pins
 should not reach the comparator. The recorded run ``make record-cal-sine``
-(ss_cold at 1.08 V, sample 2, 2026-12-26, on the comparator as drawn before
-its last resizing of the SR-latch and clock-buffer PMOS, which lie off FN and
-FP) calibrates the whole converter with the pins held, then with a
-10 kHz sine at -0.5 dBFS on them, against the search on the comparator. With
-the pins held the converter and the search both found code 184. The run with
-the sine stopped with a timestep too small at 133 us, in the half-step trial,
-so no code was read, and the record stands in signoff/pending.
+(ss_cold at 1.08 V, sample 2, commit b43a543, 2026-12-26) calibrates the whole
+converter from CAL with the pins held at VREF/2, then again with a 10 kHz sine
+at -0.5 dBFS on them, against the search on the comparator alone. All three
+found code 183, and DONE pulsed 134.9 us after CAL rose. An earlier run of the same
+record, on the comparator as drawn before its last resizing and with 200 fF
+reservoirs, stopped with a timestep too small in the half-step trial of the
+run with the sine, before the search decks carried their 1 TOhm shunt
+(doc/failures.rst).
 
 The model
 ---------
 
 The model calibrates with the same RTL. doc/model.rst gives its trim
 equations and doc/model_records.rst its residual over 200 drawn offsets with
-comparator noise. Against the transistors on samples 1 and 2 at tt its code
-missed by 4 and 2 steps (model_trim_match allows 1): the model takes its trim
+comparator noise. Against the transistors at tt (``signoff sim`` of the
+calibration bench, commit b43a543, 2026-12-26) its code was 109, 169 and 125
+on samples 1 to 3 where the search on the comparator found 108, 171 and 123,
+1, 2 and 2 steps apart (model_trim_match allows 1). With the 200 fF reservoirs
+of an earlier drawing it missed by 4 and 2 steps on samples 1 and 2. The model takes its trim
 weights from the two end codes, which cannot show the array's departure from
 binary under mismatch, and its offset from the offset deck, which differs from
 the converter's surroundings as above.

@@ -243,7 +243,9 @@ findings, with what was done:
      - logic_bench (SMPB, SMPT, TESTEN and CLKC against the cycle table during
        a calibration), logic_cosim (the same on the co-simulated logic at
        every corner), and the recorded run ``make record-cal-sine``
-       (@SINE@)
+       (ss_cold at 1.08 V, sample 2, commit b43a543: code 183 with the sine
+       on the pins, with the pins held, and from the search on the comparator;
+       doc/calibration.rst)
    * - 13
      - One fF on FN moves the trip point by 1.3 to 1.9 mV, not 0.7 mV, so a
        minimum element against its twin steps 0.4 to 0.6 mV and a binary search

@@ -229,11 +229,15 @@ def sample_header(header, seed, path):
 
 
 # Measurements
-def measure_residual():
-    root = os.getcwd()
+def open_run():
+    """The run's folder, header, cells and netlist, with the comparator's device count."""
     rundir, header, cells, cell_text = bench.command_netlist()
     prepare(rundir)
-    count = len(converter.comparator_devices(cell_text))
+    return os.getcwd(), rundir, header, cells, cell_text, len(converter.comparator_devices(cell_text))
+
+
+def measure_residual():
+    root, rundir, header, cells, cell_text, count = open_run()
     code, done, search_draws = run_search(root, rundir, header, cells, cell_text)
     offset, offset_draws = run_offset(root, rundir, header, cells, cell_text, code)
     same_draws(search_draws, offset_draws, count, "the calibration and offset decks")
@@ -282,12 +286,9 @@ def measure_converter(sine=False):
     With sine, the converter also calibrates with a full-scale sine on its pins,
     against its own code with the pins held.
     """
-    root = os.getcwd()
-    rundir, header, cells, cell_text = bench.command_netlist()
-    prepare(rundir)
+    root, rundir, header, cells, cell_text, count = open_run()
     if not os.environ.get("SIGNOFF_SEED"):
         header = sample_header(header, CONVERTER_SAMPLE, os.path.join(rundir, "sample_header.spice"))
-    count = len(converter.comparator_devices(cell_text))
     held = ("{vref/2}", "{vref/2}", "held at VREF/2")
     code_converter, done, converter_draws = converter_code(root, rundir, header, cells, cell_text, held,
                                                            "cal_converter")
@@ -339,10 +340,7 @@ def levels_with_code(root, rundir, header, cells, cell_text, code, search_draws,
 
 def measure_temperature():
     """The code found at the run's temperature, then the offset with it at 0, 27 and 105 C."""
-    root = os.getcwd()
-    rundir, header, cells, cell_text = bench.command_netlist()
-    prepare(rundir)
-    count = len(converter.comparator_devices(cell_text))
+    root, rundir, header, cells, cell_text, count = open_run()
     code, _, search_draws = run_search(root, rundir, header, cells, cell_text)
     with open(header) as handle:
         header_text = handle.read()
