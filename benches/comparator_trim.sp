@@ -1,4 +1,6 @@
 PLETA comparator trim: trip point against the trim code
+* Run by pleta.trim with the run's header and cells included after this line,
+* so that a stopped trial can run again (signoff voids a deck run on any stop).
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddc={vdd}
@@ -6,7 +8,9 @@ PLETA comparator trim: trip point against the trim code
 * A 1 TOhm shunt on every node, as in the test-mode and calibration decks.
 * Without it one trial at ff_hot (code 132, 0.76 mV) stopped with a timestep
 * too small on TRIMH's complement line 6 ns in, also when every trial started
-* from a fresh operating point. It draws at most 1.3 pA a node.
+* from a fresh operating point. It draws at most 1.3 pA a node. In the CI run
+* of bf62fbe a trial at tt stopped 4.3 ns in on the same line with the shunt,
+* so a stopped trial now runs once more with a finer step (below).
 .options rshunt=1e12
 
 XDUT INP INN CLKC Q QB TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIMH VDDA 0 pleta_comparator
@@ -178,6 +182,23 @@ while search < n
     tran 0.2n $&tstop
     let qlate = -10
     meas tran qlate find v(q) at=$&tsample > /dev/null
+
+    * A transient that stops with 'timestep too small' (seen at tt and ff_hot,
+    * on the complement line of TRIMH) runs once more with a finer step.
+    let last = length(time) - 1
+    let reached = time[last]
+    if reached < tstop - 1p
+      echo "retry: $&test_mv mV, code $&code, stopped at $&reached s"
+      tran 0.05n $&tstop
+      let qlate = -10
+      meas tran qlate find v(q) at=$&tsample > /dev/null
+      let last = length(time) - 1
+      let reached = time[last]
+      if reached < tstop - 1p
+        echo "error: the transient stopped again at $&reached s, code $&code"
+        set searchfailed
+      end
+    end
     if qlate < -5
       echo "error: Q not sampled at code $&code and $&test_mv mV"
       set searchfailed

@@ -46,8 +46,11 @@ XBCAL cal cal_src vbench 0 sg13g2_buf_2
 * iteration limit at 5.93 or 8.43 us, each time on the complement line of TRIMH;
 * 10 TOhm runs through. It draws at most 0.13 pA a node, and with the
 * comparator without trim 10 TOhm gave the same figures as 100 TOhm within
-* 0.001 uW.
-.options method=trap rshunt=1e13
+* 0.001 uW. The CI run of bf62fbe then stopped at 9.27 us on the latch node
+* QPS, and a 10 ns step limit, xmu=0.4 or trtol=1 each stopped at another clock
+* edge, while gear integration with the same shunt ran through. pleta.power
+* therefore runs gear (@METHOD@ here) first and trap after a stop.
+.options method=@METHOD@ rshunt=1e13
 
 .tran 20n {tfirst + @CYCLES@ * tclk}
 .control

@@ -122,7 +122,26 @@ test, where it also measures the comparator's untrimmed offset, about
 @STEP@ a code.
 
 The trimmed offset moves with temperature, because the trim array's step
-scales with the preamp's transconductance: @TEMPERATURE@
+scales with the preamp's transconductance. In the recorded run ``make
+record-cal-temperature`` (tt, three samples calibrated at 27 C, commit
+b43a543, doc/calibration.rst) the trimmed offset was at most 0.25 mV at
+27 C, 0.40 mV at 0 C and 1.07 mV at 105 C. The sample with the largest
+correction (43 codes) moved by 0.85 mV from 27 to 105 C, about 0.011 mV a
+degree. Calibrate again after the die temperature has moved by more than
+about 25 C since the last calibration, and at power-up where the temperature
+is not known.
+
+.. image:: model_residual.png
+
+The offset left after a calibration, on the model over 200 drawn comparator
+offsets with comparator noise on, at tt at 27 C and 105 C (``make
+record-model-residual``, 2026-12-26, doc/model_records.rst). The worst is
+0.31 mV at 27 C and 0.40 mV at 105 C, and none of the 400 calibrations leaves
+more than 0.5 mV. The noise, 0.41 and 0.46 mV rms, makes some of the 16-vote
+trials go the wrong way, so the residual spreads beyond half a step. The
+same run at ff_hot left one of 200 at 0.52 mV. The model's array is exactly
+binary, so these residuals leave out the array's own departure from binary
+weights, which the transistor rows below include.
 
 Power-up
 --------
