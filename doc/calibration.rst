@@ -103,6 +103,13 @@ trimmed offset and every other error. The whole converter calibrates once at
 tt on sample 2, the one of the three with the largest offset, and must land
 within one step of the comparator's search (cal_converter).
 
+The trim deck (comparator_trim) bisects the trip point at the end codes and
+on both sides of the carry into every bit. Its mean step is 0.130 mV at tt,
+0.099 mV at ss_cold and 0.171 mV at ff_hot, and no carry steps backwards at
+any corner. The largest single step is 0.186 mV at ff_hot, where trim_step
+is judged, but 0.23 to 0.25 mV at the carries into bits 5 to 7 at ss_cold,
+where the coarse bits weigh more than binary (CI run named in the README).
+
 The search and the offset deck see the comparator in different surroundings:
 the search through the multiplexer's top path and its reservoirs, the offset
 deck with 1 kOhm and 2.2 pF straight at each input. While the preamp

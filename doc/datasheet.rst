@@ -13,7 +13,9 @@ arrays while their top plates are held at mid-supply. The arrays then switch
 between VREF and VSS under the SAR logic, and a double-tail dynamic comparator
 with a source-driven latch reads the two top plates once a bit. A test mode
 connects the comparator straight to the input pins and clocks it every cycle,
-so that its offset can be measured on the tester.
+so that its offset can be measured on the tester, and a foreground
+calibration started from the CAL pin trims that offset to a fraction of an LSB
+through an 8-bit array of gate capacitors in the comparator.
 
 Block diagram
 -------------
@@ -118,8 +120,9 @@ From the rising edge of CAL to that DONE takes at most 167 cycles (139 us).
 RST_N low stops a calibration and returns the code to 128, the middle, which
 leaves the comparator untrimmed. TEST raised during a calibration takes effect
 at the cycle 11 that ends it. The code can be read on TRIM[7:0] in production
-test, where it also measures the comparator's untrimmed offset, about
-@STEP@ a code.
+test, where it also measures the comparator's untrimmed offset: (code - 128)
+steps of about 0.13 mV at tt, 0.10 mV at ss_cold and 0.17 mV at ff_hot (the
+trim deck in the CI run named under Characteristics).
 
 The trimmed offset moves with temperature, because the trim array's step
 scales with the preamp's transconductance. In the recorded run ``make
@@ -172,7 +175,7 @@ Characteristics
 ---------------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``) in a clean
-clone of commit a8e0df5 on 2026-12-25, unless the row names a recorded run. The
+clone of commit 187752c on 2026-12-26, unless the row names a recorded run. The
 corners are tt (27 C, 1.2 V), ss_cold (slow devices and passives, 0 C,
 1.08 V) and ff_hot (fast, 105 C, 1.32 V), each with VREF at 1.0 V. The Source
 column says what was simulated. Extracted means the converter on transistors
@@ -206,47 +209,47 @@ Rows of the specification:
      - extracted
    * - decision_time, comparator at 1 mV
      - at most 100 ns
-     - 7.59 ns at 0 C, 8.39 ns at 105 C
+     - 8.60 ns at 0 C, 9.36 ns at 105 C
      - ss_cold
      - extracted
-   * - comparator_energy, per decision
+   * - comparator_energy, per decision, trim at the middle code
      - at most 150 fJ
-     - 140.6 fJ
+     - 148.1 fJ
      - tt
      - extracted
    * - offset_sigma, comparator
      - at most 6 mV
-     - 3.07 mV
+     - 3.13 mV, before calibration
      - tt, 30 samples
      - extracted
    * - testmode_trip, test-mode trip less the comparator's offset
      - at most 1 mV
-     - 0.28 mV worst
+     - 0.48 mV worst
      - tt, ss_cold, ff_hot, 3 samples each
      - extracted
    * - power, VDDA and VREF at 100 kS/s
      - at most 4 uW
-     - 0.784 uW (VDDA 0.474, VREF 0.310)
+     - 0.782 uW (VDDA 0.474, VREF 0.308)
      - tt, input +0.3 V
      - extracted, logic as gates
    * - logic_power, VDDD at 100 kS/s
      - no limit
-     - 1.59 uW
+     - 1.61 uW
      - tt
      - the flow's gates on transistors
    * - sndr, coherent 9.985 kHz sine at -0.5 dBFS, 4096 points
      - at least 55 dB
-     - 58.56 dB worst (58.56 to 58.80)
+     - 58.88 dB worst (58.88 to 59.11)
      - tt, 5 samples
      - model
    * - sndr_stretch (stretch row)
      - at least 57 dB
-     - 58.56 dB worst
+     - 58.88 dB worst
      - tt, 5 samples
      - model
    * - comparator_noise (stretch row), an estimate from .noise
      - at most 0.35 LSB
-     - 0.27 LSB (0.53 mV)
+     - 0.24 LSB (0.47 mV)
      - tt at 105 C
      - extracted
    * - model_match, model codes against the transistors, eight DC inputs
@@ -256,7 +259,7 @@ Rows of the specification:
      - model and extracted
    * - logic_bench, failures of the self-checking bench
      - 0
-     - 0 of 5886 checks
+     - 0 of 34202 checks
      - no corner
      - RTL around the model
    * - logic_reset, outputs unknown after reset
@@ -271,12 +274,12 @@ Rows of the specification:
      - routed gates
    * - flow_setup_slow, flow_hold_slow, with a 5 % derate
      - at least 0 ns
-     - 207.33 ns, 0.369 ns
+     - 207.00 ns, 0.379 ns
      - slow Liberty (1.08 V, 125 C)
      - routed gates
    * - flow_setup_fast, flow_hold_fast, with a 5 % derate
      - at least 0 ns
-     - 207.85 ns, 0.097 ns
+     - 207.71 ns, 0.102 ns
      - fast Liberty (1.32 V, -40 C)
      - routed gates
 
@@ -291,6 +294,59 @@ Rows of our own:
      - Figure
      - Where
      - Source
+   * - cal_residual, offset with the code that the co-simulated logic found
+     - at most 0.5 mV
+     - 0.25, 0.22, 0.10 (tt); 0.28, 0.13, 0.04 (ss_cold); 0.16, 0.10,
+       0.04 mV (ff_hot)
+     - 3 samples a corner
+     - extracted
+   * - cal_converter, the whole converter's code from CAL against the search
+     - within 1 step
+     - 1 (172 against 171)
+     - tt, sample 2
+     - extracted
+   * - dc_levels_calibrated, eight levels with the calibrated code, no
+       offset removed
+     - at most 1 LSB
+     - 1 LSB, each level one LSB low as for a perfect converter
+     - tt, 3 samples
+     - extracted
+   * - model_trim_match, the model's calibrated code against the
+       transistors'
+     - within 1 step
+     - 1, 2 and 2 steps, unmet
+     - tt, 3 samples
+     - model and extracted
+   * - trim_range, shift to code 0 and to code 255, the smaller
+     - at least 12 mV
+     - 12.45 mV
+     - ss_cold
+     - extracted comparator
+   * - trim_step, largest step across the carry into every bit
+     - at most 0.2 mV
+     - 0.186 mV
+     - ff_hot
+     - extracted comparator
+   * - trim_step_mean, from code 0 to code 255
+     - at most 0.2 mV
+     - 0.171 mV
+     - ff_hot
+     - extracted comparator
+   * - trim_monotonic, backward steps across the carries
+     - 0
+     - 0
+     - tt, ss_cold, ff_hot
+     - extracted comparator
+   * - comparator_energy_trim_ends, codes 0 and 255 at +-1 mV
+     - at most 150 fJ
+     - 149.6 fJ
+     - tt
+     - extracted comparator
+   * - comparator_energy_budget, at the middle code
+     - at most 130 fJ
+     - 148.1 fJ, unmet
+     - tt
+     - extracted
    * - dc_levels_mismatch, eight DC levels with mismatch drawn
      - at most 2 LSB
      - 0 LSB
@@ -308,22 +364,22 @@ Rows of our own:
      - extracted
    * - sampling_settling, full-scale step and 1.25 us of tracking
      - at most 0.25 LSB
-     - 0.018 LSB worst
+     - 0.048 LSB worst
      - tt, ss_cold, ff_hot
      - extracted comparator as load
    * - dac_transfer, top-plate difference against the ideal, after gain
      - at most 0.25 LSB
-     - 0.020 LSB worst
+     - 0.105 LSB worst
      - tt, ss_cold, ff_hot
      - extracted comparator as load
    * - top_plate_droop, first trial code held for 8 us
      - at most 0.25 LSB
-     - 0.034, 0.010, 0.217 LSB
+     - 0.030, 0.009, 0.189 LSB
      - tt, ss_cold, ff_hot
      - extracted comparator as load
    * - top_plate_droop_low_supply
      - at most 0.25 LSB
-     - 0.538 LSB, unmet
+     - 0.365 LSB, unmet
      - ff_hot at 1.08 V
      - extracted comparator as load
    * - comparator_single_evaluation, evaluations a CLKC pulse
@@ -351,23 +407,24 @@ Rows of our own:
      - 12 cycles
      - tt
      - extracted
-   * - logic_cosim, co-simulated logic against its cycle table
+   * - logic_cosim, co-simulated logic against its cycle table, two
+       conversions and a calibration
      - 0 errors
      - 0
      - tt, ss_cold, ff_hot
      - extracted
    * - flow_gating, CLKC gating check (setup, hold)
      - at least 0 ns
-     - 415.6 ns, 0.614 ns (slow); 416.2 ns, 0.208 ns (fast)
+     - 415.6 ns, 0.617 ns (slow); 416.1 ns, 0.210 ns (fast)
      - both Liberty corners
      - routed gates
 
 The drawn comparator alone (signoff/pleta_comparator.toml, same run) passes
-the kit's DRC deck and LVS (42 devices, 7 ports) and decides at 1 mV in
-4.84 ns at tt, 7.58 ns at ss_cold and 4.13 ns at ff_hot. Its energy is
-112.9 fJ at ss_cold and 249.1 fJ at ff_hot, against 140.6 fJ at tt where the
-row is judged. At ff_hot the comparator's gates draw 37 pA from a held top
-plate, which is part of the droop above.
+the kit's DRC deck and LVS (88 devices, 16 ports) and decides at 1 mV in
+5.34 ns at tt, 8.57 ns at ss_cold and 4.48 ns at ff_hot. Its energy at the middle trim code is 121.6 fJ at ss_cold and 265.9 fJ at ff_hot,
+against 148.1 fJ at tt where the row is judged. At ff_hot the comparator's
+gates draw 34 pA from a held top plate (sampling bench), which is part of the
+droop above.
 
 Main curves
 -----------
@@ -404,39 +461,52 @@ The comparator as drawn by layout/pleta_comparator.py (doc/layout.rst).
 Area
 ----
 
-Only the comparator is drawn, 13.56 um by 21.35 um (289.5 um2). The rest of
-the macro is estimated from its schematics and the flow run of the CI run
-above. The estimate assumes a pitch of 2.5 um for each DAC unit, with its
-Metal5 bottom plate, strap and spacing, and 60 % utilisation for the logic.
+Only the comparator is drawn, 14.19 um by 45.22 um with its trim array
+(641.4 um2 by signoff's count). The rest of the macro is estimated from its
+schematics and the flow run of the CI run above. The estimate assumes a pitch
+of 2.5 um for each DAC unit, with its Metal5 bottom plate, strap and spacing,
+and 60 % utilisation for the logic.
 
 ===================================  =============  ========================================
 Block                                Area (um2)     Basis
 ===================================  =============  ========================================
-Comparator                           290            drawn
+Comparator with its trim array       640            drawn
 DAC arrays, 2 x 1025 units           12,800         1.14 um cap_cmim at a 2.5 um pitch
 Bit switches and drivers             600            estimate from the device sizes
 VCM decoupling, 4 x 50 um cap_cmim   10,400         capacitors with 1 um margins
 VCM divider (rhigh)                  300            two 45 um resistors with bends
-Test-path capacitors                 300            two 11.5 um cap_cmim
+Test-path capacitors                 500            two 14.1 um cap_cmim with 1 um margins
 Sampler, top switches, multiplexer   300            estimate from the device sizes
-Logic                                5,600          3,335 um2 of cells (stock flow) at 60 %
-Total                                about 31,000   0.03 mm2, before routing between blocks
+Logic                                9,700          5,808 um2 of cells (stock flow) at 60 %
+Total                                about 35,000   0.035 mm2, before routing between blocks
 ===================================  =============  ========================================
+
+The logic's cells grew from 3,335 to 5,808 um2 with the calibration's search
+registers, trim code and clock gate (60 flip-flops against 32).
 
 Not yet met
 -----------
 
-One row of our own is missed. With VDDA at 1.08 V at the fast corner and
-105 C, a held top plate droops by 0.538 LSB over a conversion against our own
-limit of 0.25 LSB (top_plate_droop_low_supply). The off NMOS stack of the top
-switch leaks into the lower plate, and a smaller switch would lose settling
-at ss_cold. Three attempts are recorded in doc/failures.rst. The conversion
-there still meets the specification: the eight DC levels convert with 0 LSB of
-error and the codes near both ends of full scale with 1 LSB.
+Three rows of our own are missed, and each is listed in signoff/pending with
+its best figure after three recorded attempts (doc/failures.rst):
 
-The split of the offset sigma by device group (a review record) leaves out the
-kit's width and length draws, which stalled ngspice in the split decks. Both
-items are listed in signoff/pending.
+- top_plate_droop_low_supply: with VDDA at 1.08 V at the fast corner and
+  105 C, a held top plate droops by 0.365 LSB over a conversion against 0.25
+  LSB. The off NMOS stack of the top switch leaks into the lower plate, and a
+  smaller switch would lose settling at ss_cold. The conversion there still
+  meets the specification: the eight DC levels convert with 0 LSB of error
+  and the codes near both ends of full scale with 1 LSB.
+- comparator_energy_budget: 148.1 fJ at the middle trim code against 130 fJ.
+  The trim array's wiring adds to the integrating nodes FN and FP. The energy
+  row of the specification, 150 fJ, is met.
+- model_trim_match: the model's calibrated code lies 1 to 2 steps from the
+  transistors' on the three samples at tt, against 1 step. The transistors'
+  residual (cal_residual) is met on every sample.
+
+The list also holds two review records that are not built in full (the split
+of the offset sigma by device group leaves out the kit's width and length
+draws; the logic power split by group waits for a leaner conversion control)
+and the CI run time, above its 30 minute aim.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the comparator noise is an estimate from .noise of the preamp

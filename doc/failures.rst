@@ -551,6 +551,19 @@ More stops on the trim array
    whole-converter calibration and the comparator_trim deck now carry the
    same 1 TOhm shunt on every node as the test-mode decks.
 
+The model's code missed the transistors'
+   model_trim_match allows the model's calibrated code one step from the
+   code that the search on the transistors finds on the same sample at tt. On
+   the design as built, with 200 fF reservoirs in the multiplexer, the model
+   missed by 4 and 2 steps on samples 1 and 2 (``signoff sim`` of the
+   calibration bench). The model takes its offset from the offset deck, which
+   sees the comparator without the multiplexer, and the search sees it behind
+   the multiplexer (the kickback entry above). The third attempt, the 300 fF
+   reservoirs of the design, left 1, 2 and 2 steps on samples 1 to 3 in the
+   CI run of bf62fbe; the model's code lies above the transistors' on samples
+   1 and 3 and below it on sample 2, so no single offset between the two
+   surroundings accounts for the difference. The row stays listed.
+
 Per-bit trim weights for the model
    The model takes its trim weights from the two end codes, so it assumes a
    binary array. A second attempt at model_trim_match weighed each bit by its
@@ -601,3 +614,27 @@ Comparator energy above its 130 fJ budget
    0.15 um reset PMOS could not be drawn clean. The preamp's share rose from
    60 to 66.6 fJ with the array's wiring, and the budget row stays listed with
    148.1 fJ.
+
+The power bench stopped again in CI
+   In the CI run of bf62fbe the power bench (trapezoidal integration, 10 TOhm
+   shunt) stopped with a timestep too small at 9.27 us at tt on the latch node
+   QPS of the comparator, so power and logic_power gave no value. Recorded
+   attempts, each a copy of that run's deck: a 10 ns step limit stopped at
+   5.93 us on TRIMH's complement line; xmu=0.4 at 11.77 us on QPS; trtol=1 at
+   5.93 us on the complement line; gear integration ran through in 16.5
+   minutes, with 0.782 uW of analog and 1.609 uW of logic power. A 0.1 fF and
+   a 0.01 fF capacitor on every node (cshunt) had passed every one of those
+   instants when they were ended unfinished at 12.2 and 12.6 us. pleta.power
+   now integrates with gear first and runs trap after a stop.
+
+The trim deck stopped at tt in CI
+   In the same run one trial of the trim deck at tt (code 31, -12.50 mV)
+   stopped 4.3 ns in on TRIMH's complement line despite the 1 TOhm shunt, and
+   in the planted-fault run a trial at ff_hot stopped 5.9 ns in on the same
+   line, so trim_monotonic gave no value at tt and the fault could not be
+   judged. signoff voids a deck run on any stop, so the trim deck now runs as
+   a command (pleta.trim) that runs a stopped trial once more with a 0.05 ns
+   step limit and fails on a second stop or on a stop without its retry. Run
+   alone at tt (``signoff sim``), the same trial stopped at the same instant,
+   ran through on its retry, and the deck read a range of 16.53 mV, a largest
+   step of 0.168 mV and no backward step.

@@ -13,7 +13,8 @@ doc/pleta_comparator_layout.png from it with layout/picture.py.
 
 .. image:: pleta_comparator_layout.png
 
-The cell is 13.56 um wide and 21.35 um tall. Almost every wired node of the
+The cell is 14.19 um wide and 45.22 um tall, of which the trim array under
+the comparator takes the lower half. Almost every wired node of the
 comparator switches once a decision, and about 1.4 fJ comes with each
 femtofarad on them, so the drawing is kept compact: devices that share a node
 share a diffusion where they can, NMOS and PMOS gates that share a net share a
@@ -27,8 +28,11 @@ The cell is drawn about the vertical axis x = 0. From the bottom up it holds:
 =======  =====  ===========================================================
 Row      Type   Devices
 =======  =====  ===========================================================
+trim     NMOS   twelve rows of the trim array (TRIM_ROWS in the script), each with
+                its element on FN at the right, its partner on FP mirrored at
+                the left and the inverter of its line on the axis, bit 7 at the top
 bottom   NMOS   XMTAIL, turned upright on the axis, and a substrate tie
-0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with XMCAPN and XMCAPP at the ends
+0        NMOS   cross-quad, lower half (XMPAIRP, XMPAIRN), with end devices
 1        NMOS   cross-quad, upper half, with dummies
 2        NMOS   XMLATP and XMLATN, XMINVPN and XMINVNN
 3        PMOS   XMRSTFP and XMRSTFN on the axis, XMLATPP and XMLATPN,
@@ -152,38 +156,41 @@ VSS    Metal3  riser at the left edge
 Results
 -------
 
-The figures come from the CI run of commit a8e0df5 on 2026-12-25
+The figures come from the CI run of commit 187752c on 2026-12-26
 (signoff/pleta_comparator.toml ended SIGNOFF PASS, and the comparator benches
 of signoff/pleta.toml ran on the extracted layout), with the pair at
-w=6.8u l=0.5u ng=4 and the gate capacitors at w=1.7u l=0.5u. The systematic
-offsets come from ``signoff sim`` runs of comparator_offset without mismatch
-on the same day.
+w=6.8u l=0.5u ng=4 and the trim array of spice/pleta_comparator.spice, unless
+a figure names another run.
 
 ====================================  =========================================
 Check                                 Result
 ====================================  =========================================
 DRC, kit KLayout deck                 no violation
-LVS (Magic and netgen)                42 devices and 7 ports match
+LVS (Magic and netgen)                88 devices, 16 ports match
 Kit rules (``make kit-rules``)        no violation
-Cell                                  13.56 um x 21.35 um, 290 um2
-Wiring capacitance                    36.6 fF in all
+Cell                                  14.19 um x 45.22 um, 641.4 um2
 Planted fault (quad drain)            caught by LVS
 ====================================  =========================================
 
 ====================================  ==========  ==========  ==========
 Bench                                 tt          ss_cold     ff_hot
 ====================================  ==========  ==========  ==========
-comparator_delay at +-1 mV            4.8 ns      7.6 ns      4.1 ns
-comparator_energy                     141 fJ      113 fJ      249 fJ
+comparator_delay at +-1 mV            5.3 ns      8.6 ns      4.5 ns
+comparator_energy, middle trim code   148 fJ      122 fJ      266 fJ
 ====================================  ==========  ==========  ==========
 
 The energy row of the specification is judged at tt (at most 150 fJ).
 
-The wiring capacitance per net, counted with its couplings, is 4.25 fF on FN
+Before the trim array (CI run of commit a8e0df5, 2026-12-25) the wiring
+capacitance per net, counted with its couplings, was 4.25 fF on FN
 and on FP, 4.13 fF on LN and 4.16 fF on LP (difference 0.04 fF), 4.16 fF on
 CLKI, 3.82 fF on DEC, 3.08 fF on DECB and 2.82 fF on TAIL. The systematic
-offset is 0.07 mV at tt and 0.10 mV at ss_cold and 105 C. Before the gate
-capacitors it was 0.015 mV at tt, with 3.44 fF on FN and on FP.
+offset was 0.07 mV at tt and 0.10 mV at ss_cold and 105 C. Before the gate
+capacitors it was 0.015 mV at tt, with 3.44 fF on FN and on FP. With the trim
+array at its middle code, the trip point without mismatch is 0.10 mV at tt, 0.16 mV at ss_cold and 0.02 mV at ff_hot
+(the trim deck of the run above), and the extracted netlist holds
+9.52 fF of wiring capacitance on FN and 9.56 fF on FP (counted with
+their couplings), 4.17 fF on LN and on LP, and 65.3 fF in all.
 
 The energy bench decides at +1 mV, so its figure also follows the systematic
 offset, because a decision at a smaller net input takes longer. While the

@@ -74,16 +74,17 @@ def test_ktc_noise_spreads_the_codes(tmp_path):
     assert np.std(convert(tmp_path, parameters, inputs)) > 2
 
 
-def test_missing_parameter_stops_the_model(tmp_path):
+@pytest.mark.parametrize("missing", ["noise", "trim_5"])
+def test_missing_parameter_stops_the_model(tmp_path, missing):
     parameters = ideal()
     program = model_bench.compile_model(ROOT, str(tmp_path))
     params = tmp_path / "short.params"
-    params.write_text("".join(f"{name} {parameters[name]}\n" for name in model_params.NAMES if name != "noise"))
+    params.write_text("".join(f"{name} {parameters[name]}\n" for name in model_params.NAMES if name != missing))
     (tmp_path / "inputs.txt").write_text("0\n")
     with pytest.raises(MeasurementError):
         model_bench.run(["vvp", "-n", program, f"+params={params}", "+seed=1",
                          "+inputs=inputs.txt", "+codes=codes.txt"], str(tmp_path), "short.log")
-    assert "lacks noise" in (tmp_path / "short.log").read_text()
+    assert f"lacks {missing}" in (tmp_path / "short.log").read_text()
 
 
 def test_unreadable_parameter_file_stops_the_model(tmp_path):
@@ -186,18 +187,6 @@ def test_negative_trim_weight_stops_the_model(tmp_path):
     with pytest.raises(MeasurementError):
         convert(tmp_path, parameters, [0.0])
     assert "trim_3 is negative" in (tmp_path / "model.log").read_text()
-
-
-def test_missing_trim_weight_stops_the_model(tmp_path):
-    parameters = ideal()
-    program = model_bench.compile_model(ROOT, str(tmp_path))
-    params = tmp_path / "short.params"
-    params.write_text("".join(f"{name} {parameters[name]}\n" for name in model_params.NAMES if name != "trim_5"))
-    (tmp_path / "inputs.txt").write_text("0\n")
-    with pytest.raises(MeasurementError):
-        model_bench.run(["vvp", "-n", program, f"+params={params}", "+seed=1",
-                         "+inputs=inputs.txt", "+codes=codes.txt"], str(tmp_path), "short.log")
-    assert "lacks trim_5" in (tmp_path / "short.log").read_text()
 
 
 @pytest.mark.parametrize("text", ["", "128\n", "128 1e-4\n129 1e-4\n", "256 0\n", "12x 0\n", "128 nan\n"])

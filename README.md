@@ -26,86 +26,108 @@ the transfer needs no offset correction (doc/calibration.rst).
 
 ## Results
 
-The comparator is drawn (layout/pleta_comparator.py, 13.56 x 21.35 um) and
-every transistor bench of signoff/pleta.toml runs its extracted netlist
-(Magic, wiring capacitance only), with the other blocks from their schematics.
-The real-number model (model/, doc/model.rst) takes its comparator offset,
-comparator noise and capacitor weights from block simulations of that
-converter at the same corner and sample. All figures below come from one run
-of `.ci/run`, which runs `make test`, in a clean clone of commit a8e0df5 on
-2026-12-25 with CI's settings (an empty HOME and CI=true). It took 20 minutes
-36 seconds on 8 cores and exited 0. signoff/pleta.toml ended SIGNOFF OPEN, 33
-of 34 spec items passed and the one failure on the pending list, with all
-three planted faults caught, and signoff/pleta_comparator.toml ended SIGNOFF
-PASS. In the Source column, "extracted" means the drawn comparator, alone or
-inside the converter with the other blocks from their schematics. signoff's
-values.csv labels the transistor rows "schematic" in its netlist column, but
-each run's cells.spice holds the comparator as extracted by Magic. The
-datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the same figures.
-A second run of `.ci/run` in a clean clone of commit ce7cde9, which adds the
-datasheet and docs and moves the command benches' netlist reading and tool
-calls into pleta/bench.py but changes no circuit, bench or limit, gave every
-figure and verdict of both configurations unchanged, in 20 minutes 50 seconds.
+The comparator is drawn (layout/pleta_comparator.py, 14.19 x 45.22 um with its
+trim array) and every transistor bench of signoff/pleta.toml runs its
+extracted netlist (Magic, wiring capacitance only), with the other blocks from
+their schematics. The real-number model (model/, doc/model.rst) takes its
+comparator offset, comparator noise, trim step and capacitor weights from
+block simulations of that converter at the same corner and sample. All
+figures below come from one run of `.ci/run`, which runs `make test`, in a
+clean clone of commit 187752c on 2026-12-26 with CI's settings (an empty
+HOME and CI=true). It took 90 minutes 45 seconds on 8 cores and exited 0.
+signoff/pleta.toml ended SIGNOFF OPEN, 41 of 44 spec items passed and the
+three failures on the pending list, with all four planted faults caught, and
+signoff/pleta_comparator.toml ended SIGNOFF PASS. In the Source column,
+"extracted" means the drawn comparator, alone or inside the converter with the
+other blocks from their schematics. signoff's values.csv labels the
+transistor rows "schematic" in its netlist column, but each run's cells.spice
+holds the comparator as extracted by Magic. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same figures. Every locked
+row is met with the trim at its middle code (128) in every bench but the
+calibration's.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | dc_levels: eight levels, error after the mid-code offset | at most 2 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted |
 | function_typical | at most 2 LSB | 0 LSB | tt | extracted |
-| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.28 mV worst | tt, ss_cold, ff_hot, 3 samples each | extracted |
-| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.784 uW | tt | extracted, logic as gates |
-| logic_power (stretch, no limit) | | 1.59 uW | tt | the flow's gates on transistors |
-| decision_time at 1 mV | at most 100 ns | 7.59 ns (0 C), 8.39 ns (105 C) | ss_cold | extracted |
-| comparator_energy | at most 150 fJ | 140.6 fJ | tt | extracted |
-| offset_sigma | at most 6 mV | 3.07 mV | tt, 30 samples | extracted |
-| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.27 LSB | tt at 105 C | extracted |
+| testmode_trip: test-mode trip less the comparator's offset | at most 1 mV | 0.48 mV worst | tt, ss_cold, ff_hot, 3 samples each | extracted |
+| power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.782 uW (VDDA 0.474, VREF 0.308) | tt | extracted, logic as gates |
+| logic_power (stretch, no limit) | | 1.61 uW | tt | the flow's gates on transistors |
+| decision_time at 1 mV | at most 100 ns | 8.60 ns (0 C), 9.36 ns (105 C) | ss_cold | extracted |
+| comparator_energy | at most 150 fJ | 148.1 fJ | tt | extracted |
+| offset_sigma | at most 6 mV | 3.13 mV | tt, 30 samples | extracted |
+| comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.24 LSB | tt at 105 C | extracted |
 | model_match: model codes against the transistors, eight DC inputs | at most 1 LSB | 0 LSB | tt | model and extracted |
-| sndr: coherent 9.985 kHz sine, -0.5 dBFS, 4096 points | at least 55 dB | 58.56 dB worst (58.56 to 58.80) | tt, 5 samples | model |
-| sndr_stretch | at least 57 dB | 58.56 dB worst | tt, 5 samples | model |
-| logic_bench: failures of the self-checking bench | 0 | 0 of 5886 checks | no corner | RTL around the model |
+| sndr: coherent 9.985 kHz sine, -0.5 dBFS, 4096 points | at least 55 dB | 58.88 dB worst (58.88 to 59.11) | tt, 5 samples | model |
+| sndr_stretch | at least 57 dB | 58.88 dB worst | tt, 5 samples | model |
+| logic_bench: failures of the self-checking bench | 0 | 0 of 34202 checks | no corner | RTL around the model |
 | logic_reset: outputs unknown after reset | 0 | 0 | no corner | RTL around the model |
 | flow_route: routing violations | 0 | 0 | stock flow | routed gates |
-| flow_setup_slow, flow_hold_slow (5 % derate) | at least 0 ns | 207.33 ns, 0.369 ns | slow Liberty | routed gates |
-| flow_setup_fast, flow_hold_fast (5 % derate) | at least 0 ns | 207.85 ns, 0.097 ns | fast Liberty | routed gates |
+| flow_setup_slow, flow_hold_slow (5 % derate) | at least 0 ns | 207.00 ns, 0.379 ns | slow Liberty | routed gates |
+| flow_setup_fast, flow_hold_fast (5 % derate) | at least 0 ns | 207.71 ns, 0.102 ns | fast Liberty | routed gates |
 
-The project's own rows came out of the same run:
+The project's own rows came out of the same run. Those of the offset
+calibration and its trim array come first:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| dc_levels_low_supply | at most 2 LSB | 0 LSB | ff_hot at 1.08 V | extracted |
-| dc_ends_low_supply (0 V, +-0.96 V, +-0.99 V) | at most 2 LSB | 1 LSB (codes 511, 1002, 19, 1018, 4) | ff_hot at 1.08 V | extracted |
+| cal_residual: offset with the code that the co-simulated logic found | at most 0.5 mV | 0.25, 0.22, 0.10 (tt); 0.28, 0.13, 0.04 (ss_cold); 0.16, 0.10, 0.04 mV (ff_hot) | 3 samples a corner | extracted |
+| cal_converter: the whole converter's code from CAL against the search | within 1 step | 1 (172 against 171) | tt, sample 2 | extracted |
+| dc_levels_calibrated: eight levels, calibrated code preloaded, no offset removed | at most 1 LSB | 1 LSB (each level one LSB low, as for a perfect converter) | tt, 3 samples | extracted |
+| model_trim_match: the model's calibrated code against the transistors' | within 1 step | 1, 2 and 2 steps, unmet | tt, 3 samples | model and extracted |
+| trim_range: trip-point shift to code 0 and to code 255, the smaller | at least 12 mV | 12.45 mV | ss_cold | extracted comparator |
+| trim_step: largest step across the carry into every bit | at most 0.2 mV | 0.186 mV | ff_hot | extracted comparator |
+| trim_step_mean | at most 0.2 mV | 0.171 mV | ff_hot | extracted comparator |
+| trim_monotonic: backward steps across the carries | 0 | 0 | tt, ss_cold, ff_hot | extracted comparator |
+| comparator_energy_trim_ends: codes 0 and 255, +-1 mV about the trip | at most 150 fJ | 149.6 fJ | tt | extracted comparator |
+| comparator_energy_budget at the middle code | at most 130 fJ | 148.1 fJ, unmet | tt | extracted |
 | dc_levels_mismatch | at most 2 LSB | 0 LSB | tt, 3 samples | extracted |
+| dc_levels_low_supply | at most 2 LSB | 0 LSB | ff_hot at 1.08 V | extracted |
+| dc_ends_low_supply (0 V, +-0.96 V, +-0.99 V) | at most 2 LSB | 1 LSB | ff_hot at 1.08 V | extracted |
 | comparator_single_evaluation (evaluations a CLKC pulse at 1 mV, 10 mV, 0.5 V) | exactly 1 | 1 | tt, ss_cold, ff_hot | extracted |
 | comparator_polarity (wrong decisions at +-1 mV and +-0.2 mV) | 0 | 0 | ss_cold at 0 and 105 C | extracted |
 | comparator_memory | at most 0.1 mV | 0 mV (equal trips) | tt | extracted |
 | testmode_change_codes (+0.3 V, TEST raised in cycle 2) | at most 1 LSB | 0 LSB | tt | extracted |
 | testmode_change_span (TESTEN high) | 12 cycles | 12 cycles | tt | extracted |
-| sampling_settling (full-scale step, 1.25 us of tracking) | at most 0.25 LSB | 0.018 LSB worst | tt, ss_cold, ff_hot | extracted comparator as load |
-| dac_transfer | at most 0.25 LSB | 0.020 LSB worst | tt, ss_cold, ff_hot | extracted comparator as load |
-| top_plate_droop (first trial code held for 8 us) | at most 0.25 LSB | 0.034 (tt), 0.010 (ss_cold), 0.217 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted comparator as load |
-| top_plate_droop_low_supply | at most 0.25 LSB | 0.538 LSB, unmet | ff_hot at 1.08 V | extracted comparator as load |
-| logic_cosim (the co-simulated logic against its cycle table) | 0 errors | 0 | tt, ss_cold, ff_hot | extracted |
-| flow_gating_setup/hold_slow/fast (CLKC gating check, 5 % derate) | at least 0 ns | 415.6, 0.614 (slow); 416.2, 0.208 ns (fast) | both Liberty corners | routed gates |
-| comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 4.84 (tt), 7.58 (ss_cold), 4.13 ns (ff_hot) | tt, ss_cold, ff_hot | extracted |
+| sampling_settling (full-scale step, 1.25 us of tracking) | at most 0.25 LSB | 0.048 LSB worst (ss_cold) | tt, ss_cold, ff_hot | extracted comparator as load |
+| dac_transfer | at most 0.25 LSB | 0.105 LSB worst (ss_cold) | tt, ss_cold, ff_hot | extracted comparator as load |
+| top_plate_droop (first trial code held for 8 us) | at most 0.25 LSB | 0.030 (tt), 0.009 (ss_cold), 0.189 LSB (ff_hot) | tt, ss_cold, ff_hot | extracted comparator as load |
+| top_plate_droop_low_supply | at most 0.25 LSB | 0.365 LSB, unmet | ff_hot at 1.08 V | extracted comparator as load |
+| logic_cosim (the co-simulated logic against its cycle table, two conversions and a calibration) | 0 errors | 0 | tt, ss_cold, ff_hot | extracted |
+| flow_gating_setup/hold_slow/fast (CLKC gating check, 5 % derate) | at least 0 ns | 415.6, 0.617 (slow); 416.1, 0.210 ns (fast) | both Liberty corners | routed gates |
+| comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 5.34 (tt), 8.57 (ss_cold), 4.48 ns (ff_hot) | tt, ss_cold, ff_hot | extracted |
+
+trim_step is judged at ff_hot, where the mean step is largest. The same trim
+deck at ss_cold, run for trim_range and trim_monotonic, finds its largest
+single steps there: the carries into bits 5 to 7 step 0.23 to 0.25 mV against
+a mean step of 0.099 mV, so the coarse bits weigh more than binary at the slow
+corner. The calibration still left at most 0.28 mV at ss_cold (cal_residual).
+The trim deck at tt reran one stopped trial with a finer step (pleta/trim.py).
 
 The drawn comparator alone (signoff/pleta_comparator.toml) has no DRC error in
-the kit's deck, matches its schematic in LVS (42 devices, 7 ports) and covers
-289.5 um2. Our own check of LU.b and the wide-metal spacing (`make kit-rules`)
-finds no violation in it. The four planted faults (tests/faults/) are caught:
-the decided latch cleared on the wrong clock phase makes comparator_energy
-fail (15.7 pJ), the DAC generator that leaves one unit out of every bit drops
-the model's SNDR to 48.2 to 48.4 dB on the five samples, a SAR mask that keeps a rejected trial bit makes
-logic_bench fail, and a wrong drain on the input quad makes LVS fail. The one
-unmet row, with its best figure and reason, is listed in
-[signoff/pending](signoff/pending), which `make test` prints at the end, with
-a partial review record. The design is described in
-[doc/design.rst](doc/design.rst), the model in [doc/model.rst](doc/model.rst)
-and the layout in [doc/layout.rst](doc/layout.rst). The review of the plan
-and of the first cut is in [doc/design_review.rst](doc/design_review.rst), the
-failures met while building it in [doc/failures.rst](doc/failures.rst), and
-the recorded runs in [doc/comparator_records.rst](doc/comparator_records.rst),
+the kit's deck, matches its schematic in LVS (88 devices, 16 ports) and covers
+641.4 um2. Our own check of LU.b and the wide-metal spacing (`make
+kit-rules`) finds no violation in it. The five planted faults (tests/faults/)
+are caught: the decided latch cleared on the wrong clock phase makes
+comparator_energy fail (15.7 pJ), the DAC generator that leaves one unit out
+of every bit drops the model's SNDR to 48.2 to 48.4 dB on the five samples, a
+SAR mask that keeps a rejected trial bit makes logic_bench fail (2322 failed
+checks), two trim lines swapped inside the comparator make trim_monotonic fail
+(two backward steps at every corner), and a wrong drain on the input quad
+makes LVS fail. The
+unmet rows and open items, with their best figures and reasons, are listed in
+[signoff/pending](signoff/pending), which `make test` prints at the end. The
+design is described in [doc/design.rst](doc/design.rst), the calibration in
+[doc/calibration.rst](doc/calibration.rst), the model in
+[doc/model.rst](doc/model.rst) and the layout in
+[doc/layout.rst](doc/layout.rst). The review of the plan and of the first cut
+is in [doc/design_review.rst](doc/design_review.rst), the failures met while
+building it in [doc/failures.rst](doc/failures.rst), and the recorded runs in
+[doc/comparator_records.rst](doc/comparator_records.rst),
 [doc/sampling_records.rst](doc/sampling_records.rst),
-[doc/model_records.rst](doc/model_records.rst) and
-[doc/corner_crossings.rst](doc/corner_crossings.rst).
+[doc/model_records.rst](doc/model_records.rst),
+[doc/corner_crossings.rst](doc/corner_crossings.rst) and
+[doc/calibration.rst](doc/calibration.rst).
 
 ## Use
 
@@ -148,7 +170,7 @@ too long for CI have their own targets (`make record-crossings`,
 | flow/ | the stock flow's configuration, constraints and the per-corner slack script |
 | layout/ | the comparator layout script (klayout.db and the kit's PCells) and its picture |
 | benches/ | plain ngspice decks, one a figure, their templates, and the Icarus benches of the logic around the model |
-| pleta/ | measurements and command benches in Python (model parameters, SNDR, calibration, flow, gate netlist), and our check of two kit rules (LU.b, wide-metal spacing) |
+| pleta/ | measurements and command benches in Python (model parameters, SNDR, calibration, trim, flow, gate netlist), and our check of two kit rules (LU.b, wide-metal spacing) |
 | records/ | configurations of the recorded runs outside CI |
 | tests/ | pytest tests of the measurements, test cases and planted faults |
 | signoff/ | the sign-off configurations (the converter, and the drawn comparator alone), the locked limits and the pending list |
@@ -156,33 +178,43 @@ too long for CI have their own targets (`make record-crossings`,
 
 ## Run times
 
-The whole of `make test` took 20 minutes 36 seconds on 8 cores in the run
-above (Python environment, pytest, the layout and our kit-rule check in under
-a minute, signoff/pleta.toml 14 minutes for its benches and 6 minutes for its
-three planted faults, signoff/pleta_comparator.toml under a minute). signoff
-runs the benches in parallel, so each figure below is the wall time of one run
-on one thread while the other cores were busy. Longest first:
+The whole of `make test` took 90 minutes 45 seconds on 8 cores in the run above, against
+the 30 minute aim, which it misses by a factor of about three (listed in
+signoff/pending as ci_run_time): the Python environment, pytest, the layout
+and our kit-rule check took about a minute, signoff/pleta.toml 51 minutes for
+its benches and 38 minutes for its four planted faults, and
+signoff/pleta_comparator.toml under a minute. Two parts set the time. The
+calibration bench at tt runs the search, the offset deck, the eight levels and
+the model's block simulations one after the other, 27 minutes a sample, and
+its runs start only once the runs of the locked rows have all started. The
+planted trim-line fault reruns the 17-minute trim deck at all three corners,
+two at a time, so the faults take 38 minutes after the benches; a short
+monotonicity bench for that fault is not built yet. signoff runs the runs in
+parallel, so each figure below is the wall time of one run on one thread
+while the other cores were busy, from its folder's files. Longest first:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| power (one conversion after the first, logic as gates) | 1 | 5.9 minutes |
-| model_match (a converter transient and the block simulations) | 1 | 5.7 minutes |
-| dc_levels (nine conversions, 92 us) | 7 | 3.5 to 4.1 minutes |
-| comparator_memory | 1 | 2.3 minutes |
-| model_sndr (block simulations and 4096 conversions of the model) | 5 | 1.9 minutes |
-| dc_ends (five conversions) | 1 | 1.9 minutes |
-| testmode_change (42 us) | 1 | 1.7 minutes |
-| testmode (both decks, one sample) | 9 | 1.2 to 1.5 minutes |
-| logic_flow (synthesis to routing, then timing at two corners) | 1 | 1.4 minutes |
-| comparator_energy | 3 | 1.1 to 1.2 minutes |
-| comparator_offset (one sample) | 30 | 1.0 minutes |
-| sampling (43 us) | 4 | 0.3 minutes |
-| comparator_noise | 1 | 0.2 minutes |
-| comparator_delay (one run a temperature) | 2 | 0.2 minutes |
-| logic_smoke | 3 | 0.1 to 0.2 minutes |
+| calibration at tt (search, offset, eight levels, the model's block simulations and calibration) | 3 | 27.0 to 27.4 minutes |
+| power (one conversion after the first, logic as gates, gear integration) | 1 | 17.1 minutes |
+| comparator_trim (27 bisections of the trip point) | 3 | 16.7 to 17.0 minutes |
+| cal_converter (the whole converter calibrates from CAL, then the search on the comparator) | 1 | 16.1 minutes |
+| model_match (a converter transient and the block simulations) | 1 | 10.5 minutes |
+| calibration at ss_cold and ff_hot (search and offset) | 6 | 7.3 to 8.1 minutes |
+| comparator_trim_energy | 1 | 7.3 minutes |
+| dc_levels (nine conversions, 92 us) | 7 | 5.2 to 5.9 minutes |
+| comparator_memory | 1 | 4.8 minutes |
+| model_sndr (block simulations and 4096 conversions of the model) | 5 | 4.0 to 4.3 minutes |
+| logic_flow (synthesis to routing, then timing at two corners) | 1 | 4.1 minutes |
+| dc_ends (five conversions) | 1 | 3.0 minutes |
+| testmode_change (42 us) | 1 | 2.6 minutes |
+| comparator_offset (one sample) | 30 | 1.9 to 2.3 minutes |
+| comparator_energy | 3 | 2.2 minutes |
+| testmode (both decks, one sample) | 9 | 1.8 to 2.0 minutes |
+| logic_smoke | 3 | 1.4 to 1.5 minutes |
+| sampling (43 us), comparator_noise, comparator_delay | 4, 1, 2 | 0.4 to 0.5 minutes |
 | logic_bench, logic_reset | 1 each | a few seconds |
 
-The two longest runs exceed the plan's 5 minutes a whole-converter run on one
-thread. The power bench simulates the synthesised logic as gates on transistors,
-and model_match adds its block simulations to a converter transient. The
-whole run stays within the 30 minute CI target.
+The runs of calibration at tt, power, comparator_trim, cal_converter,
+model_match, calibration at the other corners, comparator_trim_energy and
+dc_levels exceed the plan's 5 minutes a run on one thread.
