@@ -108,7 +108,8 @@ on both sides of the carry into every bit. Its mean step is 0.130 mV at tt,
 0.099 mV at ss_cold and 0.171 mV at ff_hot, and no carry steps backwards at
 any corner. The largest single step is 0.186 mV at ff_hot, where trim_step
 is judged, but 0.23 to 0.25 mV at the carries into bits 5 to 7 at ss_cold,
-where the coarse bits weigh more than binary (CI run named in the README).
+where the coarse bits weigh more than binary (the extracted comparator, CI
+run of 187752c).
 
 The search and the offset deck see the comparator in different surroundings:
 the search through the multiplexer's top path and its reservoirs, the offset

@@ -122,7 +122,7 @@ leaves the comparator untrimmed. TEST raised during a calibration takes effect
 at the cycle 11 that ends it. The code can be read on TRIM[7:0] in production
 test, where it also measures the comparator's untrimmed offset: (code - 128)
 steps of about 0.13 mV at tt, 0.10 mV at ss_cold and 0.17 mV at ff_hot (the
-trim deck in the CI run named under Characteristics).
+trim deck on the extracted comparator, CI run of 187752c).
 
 The trimmed offset moves with temperature, because the trim array's step
 scales with the preamp's transconductance. In the recorded run ``make

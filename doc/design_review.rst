@@ -188,7 +188,8 @@ comparator's waveforms at tt. Its five findings, with what was done:
      - hides part of the droop
      - The bench loads them with the comparator, held in reset, and prints its
        input current: 54 pA at ff_hot with the schematic comparator and 37 pA
-       with the extracted one, out of the gate into a low plate.
+       with the extracted one (CI run of a8e0df5), out of the gate into a low
+       plate; 34 pA with the trim array (CI run of 187752c).
      - sampling (cmp_input_na) at every corner
    * - R3
      - Top-plate droop of 0.82 LSB at ff_hot and 1.48 LSB at ff_hot and 1.08 V
@@ -197,8 +198,10 @@ comparator's waveforms at tt. Its five findings, with what was done:
      - Three attempts, each recorded in doc/failures.rst: DAC units strapped in
        rows behind 10 Ohm (a charge loss in ngspice), a smaller top switch of
        0.2u stacks, and a smaller multiplexer PMOS. top_plate_droop is met
-       (0.217 LSB at ff_hot). top_plate_droop_low_supply (0.538 LSB) is
-       out of reach by sizing and listed as unmet with its analysis.
+       (0.217 LSB at ff_hot in the CI run of a8e0df5, 0.189 LSB in that of
+       187752c, extracted comparator as load). top_plate_droop_low_supply
+       (0.538 and 0.365 LSB in the same two runs) is out of reach by sizing
+       and listed as unmet with its analysis.
      - sampling, and the row dc_ends_low_supply, codes near both ends of full
        scale at ff_hot and 1.08 V (1 LSB)
    * - R4
@@ -279,14 +282,19 @@ findings, with what was done:
        dc_levels_calibrated preloads the code found on the comparator. At tt
        the same run converts the levels and calibrates the model, so the
        search runs once a sample.
-     - the CI run times in the README
+     - not covered: the CI run of 187752c took 90.8 minutes (the run times
+       in the README), so the 30 minute aim is missed and stands in
+       signoff/pending as ci_run_time
    * - 16
      - Gating DOUT and the calibration registers still leaves about 26 sinks
        clocked every cycle, so the logic power stays near 1.3 uW, not the
        0.7 uW planned.
      - breaks the logic power budget
      - The calibration registers are clock-gated now (1.64 uW at tt with the
-       calibration logic in, against 2.30 uW without the gate). The split of
+       calibration logic in, against 2.30 uW without the gate, both from
+       earlier runs of the power bench with trapezoidal integration and the
+       flow's gates on transistors, doc/failures.rst; 1.61 uW in the CI run
+       of 187752c, with gear integration). The split of
        the logic power by group and the cut to 0.8 uW come with the leaner
        conversion control, which is not built yet.
      - not covered yet: the logic power split, before and after, is the part

@@ -638,3 +638,12 @@ The trim deck stopped at tt in CI
    alone at tt (``signoff sim``), the same trial stopped at the same instant,
    ran through on its retry, and the deck read a range of 16.53 mV, a largest
    step of 0.168 mV and no backward step.
+
+A coarser step for the trim deck
+   To shorten CI, the trim deck was run at ff_hot with a 1 ns step limit in
+   place of 0.2 ns, on its first four searches (a copy of a ``signoff sim``
+   run's deck, extracted comparator). It ran three times as fast, but the trip
+   point moved by 0.06 mV at code 128 and 0.3 mV at code 0, and the 127 to
+   128 step read 0.031 mV against 0.065 mV, so the step limit sets the
+   accuracy of the 0.01 mV bisection and stays at 0.2 ns. CI took 90.8
+   minutes in the run of 187752c, listed as ci_run_time in signoff/pending.

@@ -57,14 +57,39 @@ def run_logged(command, log, cwd, timeout, environment=None):
 # ngspice leaves the control script running after an analysis stops: a later
 # resume starts a new run from time zero and the script's vectors are gone.
 # Its exit code stays 0, so the log is the only witness.
-ABORTED = ("Timestep too small", "simulation(s) aborted", "no such vector", "is not available")
+STOPPED = "Timestep too small"
+LOST = ("no such vector", "is not available")
+ABORTED = (STOPPED, "simulation(s) aborted", *LOST)
+# what a deck that reruns a stopped trial prints at the start of the rerun
+RETRY = "retry:"
+
+
+class AnalysisStopped(MeasurementError):
+    """An analysis of the deck stopped, which the deck itself did not handle."""
 
 
 def check_log(text, log):
     """An analysis that stopped, or a script that lost its vectors, fails the deck."""
     for line in text.splitlines():
         if any(mark in line for mark in ABORTED):
-            raise MeasurementError(f"ngspice stopped: {line.strip()[-160:]}, see {log}")
+            raise AnalysisStopped(f"ngspice stopped: {line.strip()[-160:]}, see {log}")
+    return text
+
+
+def retried_trials(text):
+    return sum(line.startswith(RETRY) for line in text.splitlines())
+
+
+def check_retried(text, log):
+    """A deck that reruns each stopped trial: every stop has its rerun, and no vector was lost."""
+    lines = text.splitlines()
+    for line in lines:
+        if any(mark in line for mark in LOST):
+            raise MeasurementError(f"{log}: {line.strip()[-160:]}")
+    stops = sum(STOPPED in line for line in lines)
+    retries = retried_trials(text)
+    if stops != retries:
+        raise MeasurementError(f"{log}: {stops} stopped transients and {retries} retries")
     return text
 
 
@@ -72,11 +97,12 @@ def run_deck(rundir, deck, timeout=DECK_TIMEOUT, retries=False):
     """ngspice in batch mode on a deck, from the run folder, with its log beside the deck.
 
     retries is for a deck that runs each trial as a transient of its own, runs
-    a stopped one again, and quits non-zero when that fails too.
+    a stopped one again after a line that starts with RETRY, and quits non-zero
+    when that fails too.
     """
     log = os.path.splitext(deck)[0] + ".log"
     text = run_logged(["ngspice", "-b", deck], log, rundir, timeout)
-    return text if retries else check_log(text, log)
+    return check_retried(text, log) if retries else check_log(text, log)
 
 
 def figure(text, name, deck):

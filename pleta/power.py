@@ -105,8 +105,8 @@ def measure():
         try:
             testmode.run_deck(rundir, deck)
             break
-        except MeasurementError as error:
-            if not str(error).startswith("ngspice stopped") or attempt == len(METHODS) - 1:
+        except bench.AnalysisStopped as error:
+            if attempt == len(METHODS) - 1:
                 raise
             print(f"{os.path.basename(deck)} stopped, run again with {METHODS[attempt + 1]} integration: {error}")
     figures = measure_file(os.path.join(rundir, "power.dat"), bench.corner_value("vdd"), bench.corner_value("vref"))

@@ -70,3 +70,30 @@ def test_script_that_reads_a_lost_vector_fails(tmp_path):
 
 def test_clean_log_passes():
     assert bench.check_log("level = 0.75\n", "divider.log") == "level = 0.75\n"
+
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_a_stopped_trial_that_ran_again_counts_as_a_retry():
+    text = read_case("trim_retried.log")
+    assert bench.check_retried(text, "comparator_trim.log") == text
+    assert bench.retried_trials(text) == 1
+
+
+def test_a_stop_without_its_retry_fails():
+    with pytest.raises(MeasurementError, match="1 stopped transients and 0 retries"):
+        bench.check_retried(read_case("trim_stopped_without_retry.log"), "comparator_trim.log")
+
+
+def test_a_lost_vector_fails_a_deck_that_retries():
+    text = read_case("trim_retried.log") + "Warning from checkvalid: vector trips is not available or has zero length.\n"
+    with pytest.raises(MeasurementError, match="is not available"):
+        bench.check_retried(text, "comparator_trim.log")
+
+
+def test_a_stop_in_a_deck_without_retries_is_an_analysis_stop():
+    with pytest.raises(bench.AnalysisStopped, match="ngspice stopped"):
+        bench.check_log(read_case("trim_retried.log"), "comparator_trim.log")

@@ -98,7 +98,7 @@ calibration and its trim array come first:
 | comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 5.34 (tt), 8.57 (ss_cold), 4.48 ns (ff_hot) | tt, ss_cold, ff_hot | extracted |
 
 trim_step is judged at ff_hot, where the mean step is largest. The same trim
-deck at ss_cold, run for trim_range and trim_monotonic, finds its largest
+deck on the extracted comparator at ss_cold, in the same run, run for trim_range and trim_monotonic, finds its largest
 single steps there: the carries into bits 5 to 7 step 0.23 to 0.25 mV against
 a mean step of 0.099 mV, so the coarse bits weigh more than binary at the slow
 corner. The calibration still left at most 0.28 mV at ss_cold (cal_residual).
