@@ -1,11 +1,11 @@
 Offset calibration
 ==================
 
-PLETA's logic trims the comparator's offset in the foreground. A pulse on CAL
-makes the logic hold both top plates at VCM, search an 8-bit trim code for the
-comparator from the top, and then convert again with that code. The code
-stays in use until the next calibration or reset, and it can be read on
-TRIM[7:0].
+PLETA's logic trims the comparator's offset in the foreground. CAL held high
+for twelve cycles makes the logic hold both top plates at VCM, search an
+8-bit trim code for the comparator from the top, and then convert again with
+that code. The code stays in use until the next calibration or reset, and it
+can be read on TRIM[7:0].
 
 The trim array sits in the drawn comparator (layout/pleta_comparator.py,
 14.19 um by 45.22 um with the array), and every bench runs it extracted. It

@@ -45,7 +45,8 @@ VINP, VINN     analog input  +-1.0 V differential around 0.5 V, each pin within
 CLK            input         1.2 MHz clock
 RST_N          input         asynchronous reset, active low
 TEST           input         test mode, synchronised inside
-CAL            input         starts an offset calibration, synchronised inside
+CAL            input         starts an offset calibration when held high for
+                             twelve cycles
 DOUT[9:0]      output        offset-binary code
 DONE           output        high for one cycle when DOUT changes
 CMP            output        the comparator decision, every cycle in test mode
@@ -84,7 +85,7 @@ reads 665. Inputs beyond full scale read 0 or 1023.
 
 RST_N low clears the logic at once, whatever the clock does. The first
 conversion starts at the first rising CLK edge after RST_N rises and its DONE
-follows twelve cycles later.
+follows eleven cycles later, because the logic waits in cycle 11 during reset.
 
 Test mode
 ---------
@@ -106,10 +107,12 @@ A calibration trims the comparator's offset to a fraction of an LSB, so that
 the transfer needs no offset correction. It is started by CAL and runs in
 place of conversions:
 
-1. CAL is synchronised and taken at the start of the next cycle 11, after the
-   conversion under way has delivered its DONE. CAL must have been low since
-   the last calibration, reset or test mode, so holding it high starts one
-   calibration only. It has no effect in test mode.
+1. CAL is synchronised and sampled only at the start of cycle 11, after the
+   conversion under way has delivered its DONE, so it must stay high for at
+   least twelve CLK cycles (10 us at 1.2 MHz). A shorter pulse can be
+   missed. CAL must have been low since the last calibration, reset or test
+   mode, so holding it high starts one calibration only. It has no effect in
+   test mode.
 2. For 153 cycles (127.5 us at 1.2 MHz) the sampler is open, the top plates
    are held at VCM, the comparator is clocked every cycle, and DOUT keeps its
    last code. The pins may carry any signal within their range meanwhile.
@@ -168,8 +171,15 @@ The first conversion reads 3 LSB high and every later one the settled code,
 although VCM takes far longer to settle (a time constant of about 24 us in
 this run, fitted from 30 to 160 us, where the DAC's top plates load the
 divider as well). The sampled charge is differential, so the common mode of
-the top plates matters only through the comparator's offset. The first
-conversion after power-up should be discarded.
+the top plates matters only through the comparator's offset.
+
+After this ramp only the first conversion is off. After a faster ramp at the
+slow corner the second conversion was off by more than 2 LSB as well. With
+every supply and the input ramped in 1 us at ss_cold and RST_N released 1 us
+later (the same bench, ``signoff sim`` with tramp=1u on 2026-12-27), the
+first two conversions read 768 and 639 and the third the settled 665, with
+VCM at 0.38 V. Conversions should therefore be discarded until VCM has
+settled, several of its time constants after the supplies.
 
 Characteristics
 ---------------
@@ -434,8 +444,8 @@ Main curves
 The comparator's delay from CLKC to Q against its input at ss_cold, 1.08 V,
 on the extracted netlist, with 1 kOhm sources and the top-plate capacitance
 (``make record-delay-curve``, 2026-12-25). Below 10 mV the delay grows by
-about 1 ns a decade of input, and 1 mV takes 7.6 ns at 0 C and 8.4 ns at
-105 C. Below about 0.2 mV the comparator's systematic offset, 0.10 mV at
+about 1 ns a decade of input. The curve was recorded before the trim array
+was added, so it runs below the table's figures. Below about 0.2 mV the comparator's systematic offset, 0.10 mV at
 105 C (comparator_offset without mismatch, ``signoff sim`` on the same day),
 sets the sign, so the curve starts at 0.3 mV.
 

@@ -128,9 +128,9 @@ conversion.
 Offset calibration
 ------------------
 
-A pulse on CAL makes the logic hold both top plates at VCM and search the
-comparator's 8-bit trim code from the top, 16 decisions a trial, with a final
-half-step trial that rounds to the nearest code. doc/calibration.rst describes
+CAL held high for twelve cycles makes the logic hold both top plates at VCM
+and search the comparator's 8-bit trim code from the top, 16 decisions a
+trial, with a final half-step trial that rounds to the nearest code. doc/calibration.rst describes
 the array, the sequence and its results.
 
 Start-up
@@ -143,8 +143,8 @@ is a recorded run (``make record-powerup`` at tt on 2026-12-25, the converter
 with the extracted comparator, in the datasheet): with VDDA, VDDD and
 VREF ramped from 0 in 10 us and RST_N released 1 us later, the first
 conversion of +0.3 V reads 668 and every later one the settled 665, while VCM
-is still 0.14 V short of mid-supply. The sampled charge is differential, so the
-code settles long before VCM does. VCM itself settles with a time constant of
+is still 0.14 V short of mid-supply. The sampled charge is differential, so at tt
+after a 10 us ramp the code settles long before VCM does. VCM itself settles with a time constant of
 about 24 us in that run.
 
 Mismatch

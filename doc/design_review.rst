@@ -219,6 +219,27 @@ comparator's waveforms at tt. Its five findings, with what was done:
        that corner.
      - the run times of the CI run of commit a8e0df5 in the README (20 minutes 36 seconds in all)
 
+Findings on the converter as built
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The documents had CAL pulsed, the first DONE twelve cycles after
+       reset, and one lost conversion after any power-up.
+     - misleads users
+     - CAL held twelve cycles, DONE eleven cycles after reset, conversions
+       discarded until VCM settles.
+     - a reading of the RTL's sequencer, and the power-up runs in the
+       datasheet
+
 Review of the steps beyond the specification
 --------------------------------------------
 

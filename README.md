@@ -11,9 +11,10 @@ The input is sampled on the bottom plates of two binary-weighted cap_cmim arrays
 while their top plates sit at mid-supply. The top plates are then released, the
 arrays switch between VREF and VSS under the SAR logic, and a double-tail
 dynamic comparator with a source-driven latch reads the top plates once a bit.
-A pulse on CAL starts a foreground calibration that trims the comparator's
-offset through an 8-bit array of gate capacitors on its preamp outputs, so that
-the transfer needs no offset correction (doc/calibration.rst).
+CAL held high for twelve cycles starts a foreground calibration that trims
+the comparator's offset through an 8-bit array of gate capacitors on its
+preamp outputs, so that the transfer needs no offset correction
+(doc/calibration.rst).
 
 ```
  VINP ──┬─[sampler]── VSP ──[cdac P: 512..1 + dummy]── TOPP ──┬─[testmux]── CMPP ─┐
