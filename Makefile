@@ -103,7 +103,7 @@ clean:
 CROSSINGS := ss_cold_fast_passives ff_hot_slow_passives
 record-crossings: venv rtl layout
 	@for corner in $(CROSSINGS); do \
-	  for bench in comparator_delay comparator_energy sampling dc_levels; do \
+	  for bench in comparator_delay comparator_evaluations comparator_energy sampling dc_levels; do \
 	    $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
 	      --out build/records/crossings/$$corner-$$bench; \
 	  done; \
@@ -112,7 +112,7 @@ record-crossings: venv rtl layout
 # comparator records, on the schematic except the extracted energy split
 COMPARATOR_RECORDS ?= build/records/comparator
 
-# charge per device group over four decisions at tt, under a minute
+# charge per device group over four decisions at tt, about six minutes at the energy bench's step limit
 record-energy-split: venv
 	$(SIGNOFF) sim records/comparator.toml comparator_energy_split --schematic --corner tt -j 1 \
 	  --out $(COMPARATOR_RECORDS)/energy-split

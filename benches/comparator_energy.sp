@@ -1,4 +1,4 @@
-PLETA comparator energy per decision and evaluations per CLKC pulse
+PLETA comparator energy per decision at +1 mV, and its change when the step limit is halved
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .csparam vddc={vdd}
@@ -12,7 +12,7 @@ VDDD VDDD 0 {vdd}
 * Trim at the middle code 128: TRIM7 high, TRIM6 to TRIM0 and TRIMH low
 VTRIM TRIMHIGH 0 {vdd}
 
-* Inputs around VDDA/2, 1 kOhm source and DAC top plate
+* Inputs around VDDA/2, +1 mV, 1 kOhm source and DAC top plate
 VSRCP SRCP 0 {vdd/2+0.5m}
 VSRCN SRCN 0 {vdd/2-0.5m}
 RSRCP SRCP INP 1k
@@ -28,90 +28,48 @@ XCLKBUF CLKC CLKS VDDD 0 sg13g2_buf_2
 XLOADQ QL Q VDDD 0 sg13g2_inv_1
 XLOADQB QBL QB VDDD 0 sg13g2_inv_1
 
+* The supply current switches in a few ps, and with the default truncation
+* tolerance and a 0.1 ns step limit the figure read 2.5 fJ low. The step is
+* bounded at 25 ps and the truncation error held tight, and the same transient
+* at half that bound must agree within the row's tolerance.
+.option trtol=0.05
+
 .control
 set num_threads=1
-save v(clkc) v(xdut.ln) v(xdut.lp) v(xdut.dec) i(vdda)
+save i(vdda)
 
-let half = vddc/2
 let period = 833n
-let pulses = 5
-let tstop = 100n + pulses * period
-let evaluations_min = 1000
-let evaluations_max = -1
+let tstop = 100n + 5 * period
+let tfrom = 100n + period - 50n
+let tto = tfrom + 4 * period
+let limits = vector(2)
+let limits[0] = 25p
+let limits[1] = 12.5p
+let energies = 0 * vector(2)
 
-* Input steps: 1 mV, 10 mV and 0.5 V, INP above INN
-let steps = vector(3)
-let steps[0] = 1m
-let steps[1] = 10m
-let steps[2] = 0.5
-let step = 0
-while step < 3
-  let diff = steps[step]
-  let inp = half + diff / 2
-  let inn = half - diff / 2
-  alter vsrcp dc = $&inp
-  alter vsrcn dc = $&inn
-  tran 0.1n $&tstop
-
-  * Energy over four whole periods at 1 mV, after the first decision
-  if step = 0
-    let tfrom = 100n + period - 50n
-    let tto = tfrom + 4 * period
-    let charge = 0
-    meas tran charge integ i(vdda) from=$&tfrom to=$&tto > /dev/null
-    if charge >= 0
-      echo "error: no supply charge integrated"
-      set benchfailed
-    end
-    let energy = -1e15 * charge * vddc / 4
-    set energyvar = "$&energy"
+* Energy over four whole periods after the first decision, at each step limit
+let run = 0
+while run < 2
+  let limit = limits[run]
+  tran 0.1n $&tstop 0 $&limit
+  let charge = 0
+  meas tran charge integ i(vdda) from=$&tfrom to=$&tto > /dev/null
+  if charge >= 0
+    echo "error: no supply charge integrated at a step limit of $&limit s"
+    quit 1
   end
-
-  * Evaluations: latch outputs split by more than 0.4 VDDA, and decided rising
-  linearize
-  let split = abs(v(xdut.ln) - v(xdut.lp)) gt (0.4 * vddc)
-  let decided = v(xdut.dec) gt half
-  let points = length(time)
-  let splitstart = split[1,points-1] - split[0,points-2]
-  let decstart = decided[1,points-1] - decided[0,points-2]
-  let later = time[1,points-1]
+  let energy = -1e15 * charge * vddc / 4
+  set energyvar = "$&energy"
   set simplot = $curplot
   setplot const
-  let pulse = 0
-  while pulse < pulses
-    setplot $simplot
-    let tbegin = 100n + pulse * period
-    let tend = tbegin + period
-    let inside = (later ge tbegin) and (later lt tend)
-    let splits = length(later) * mean(inside * (splitstart gt 0.5))
-    let decisions = length(later) * mean(inside * (decstart gt 0.5))
-    if splits ne decisions
-      echo "pulse $&pulse of step $&step: $&splits splits against $&decisions decided edges"
-      let splits = 1000
-    end
-    set countvar = "$&splits"
-
-    * Tallies live in the const plot, which every later run can see
-    setplot const
-    let count = $countvar
-    if count < evaluations_min
-      let evaluations_min = count
-    end
-    if count > evaluations_max
-      let evaluations_max = count
-    end
-    let pulse = pulse + 1
-  end
-  let step = step + 1
+  let energies[run] = $energyvar
+  destroy $simplot
+  let run = run + 1
 end
-let energy_fj = $energyvar
 
-if $?benchfailed = 0
-  echo "energy_fj = $&energy_fj"
-  echo "evaluations_min = $&evaluations_min"
-  echo "evaluations_max = $&evaluations_max"
-else
-  quit 1
-end
+let energy_fj = energies[0]
+let energy_step_change_fj = abs(energies[1] - energies[0])
+echo "energy_fj = $&energy_fj"
+echo "energy_step_change_fj = $&energy_step_change_fj"
 .endc
 .end

@@ -30,12 +30,15 @@ XCLKBUF CLKC CLKS VDDD 0 sg13g2_buf_2
 XLOADQ QL Q VDDD 0 sg13g2_inv_1
 XLOADQB QBL QB VDDD 0 sg13g2_inv_1
 
+* Step limit and truncation tolerance of the energy bench
+.option trtol=0.05
+
 .control
 set num_threads=1
 save i(vdda) @SAVE@
 let period = 833n
 let tstop = 100n + 5 * period
-tran 0.1n $&tstop
+tran 0.1n $&tstop 0 25p
 
 * Four whole periods after the first decision, as in the energy bench
 let tfrom = 100n + period - 50n

@@ -36,6 +36,10 @@ XCLKBUF CLKC CLKS VDDD 0 sg13g2_buf_2
 XLOADQ QL Q VDDD 0 sg13g2_inv_1
 XLOADQB QBL QB VDDD 0 sg13g2_inv_1
 
+* Step limit and truncation tolerance of the energy deck, whose figure moves by
+* less than 0.2 fJ when the limit is halved (comparator_energy_step)
+.option trtol=0.05
+
 .control
 set num_threads=1
 save v(q) i(vdda)
@@ -44,7 +48,11 @@ let half = vddc/2
 let period = 833n
 let search_stop = 100n + 2 * period
 let search_sample = 100n + period + 400n
-let energy_stop = 100n + 5 * period
+* The energy is taken over two decisions after the first, not four as in the
+* energy deck, because at its step limit each transient takes minutes and
+* every decision at a held input costs the same to 0.01 fJ.
+let decisions = 2
+let energy_stop = 100n + (decisions + 1) * period
 let energies = vector(4)
 let energy_max_fj = 0
 
@@ -103,12 +111,12 @@ while end < 2
     let inn = half - test_mv * 1e-3 / 2
     alter vsrcp dc = $&inp
     alter vsrcn dc = $&inn
-    tran 0.1n $&energy_stop
+    tran 0.1n $&energy_stop 0 25p
 
     * every decision must go the way of the input
     let wrong = 0
     let pulse = 1
-    while pulse < 5
+    while pulse < decisions + 1
       let tsample = 100n + pulse * period + 400n
       let qlate = -10
       meas tran qlate find v(q) at=$&tsample > /dev/null
@@ -121,10 +129,10 @@ while end < 2
       let pulse = pulse + 1
     end
     let tfrom = 100n + period - 50n
-    let tto = tfrom + 4 * period
+    let tto = tfrom + decisions * period
     let charge = 0
     meas tran charge integ i(vdda) from=$&tfrom to=$&tto > /dev/null
-    let energy = -1e15 * charge * vddc / 4
+    let energy = -1e15 * charge * vddc / decisions
     set energyvar = "$&energy"
     set wrongvar = "$&wrong"
     set simplot = $curplot

@@ -16,8 +16,8 @@ no wire loads), unless the extracted netlist is named.
 ==================================  ========================================  ===========
 Target                              Run                                       Wall time
 ==================================  ========================================  ===========
-record-energy-split                 comparator_energy_split, tt               0.5 min
-record-energy-split-extracted       the same on the extracted comparator      0.5 min
+record-energy-split                 comparator_energy_split, tt               7 min
+record-energy-split-extracted       the same on the extracted comparator      7 min
 record-offset-cm                    comparator_offset_cm, ff_hot, 6 samples   14 min
 record-offset-split                 comparator_offset_split and               22 + 36 min
                                     comparator_offset on 30 samples, tt
@@ -109,6 +109,31 @@ of wiring sat almost entirely on nodes that switch once a decision (CLKI, LN,
 LP, FN, FP, TAIL, DEC), 21.6 fF on CLKI alone. This table showed where the
 compact drawing had to save: it keeps every switching net under 4.2 fF and
 brings every group to within 1.6 times its schematic share.
+
+Every split above ran with the energy bench's former 0.1 ns step limit, which
+read about 2.5 fJ low (doc/failures.rst). The split deck now runs with the
+energy bench's 25 ps step limit and tight truncation tolerance. With those
+settings, the drawing with the NMOS keeper on DEC and 0.8 um detectors (the
+layout of commit ff19451) and the drawing as built, without that keeper and
+with 0.3 um detectors, read (``make record-energy-split-extracted`` on each,
+tt, 2026-12-27):
+
+================  =====================  ==========================
+Group             With the keeper (fJ)   As built (fJ)
+================  =====================  ==========================
+Clock buffers     23.0                   22.9
+Preamp            67.6                   62.7
+Latch             16.8                   14.3
+Decided latch     35.9                   18.8
+SR latch          7.1                    6.8
+Trim inverters    0.05                   0.05
+Sum               150.4                  125.5
+================  =====================  ==========================
+
+Through the detectors pass 20.5 fJ with the keeper and 7.6 fJ without it. A
+detector that has to overpower the keeper charges DEC late and slowly, and
+the losing side of the preamp draws the tail current until the self-timed
+reset, so the keeper cost the decided latch 17 fJ and the preamp 5 fJ.
 
 Offset against input common mode
 --------------------------------

@@ -231,6 +231,13 @@ Findings on the converter as built
      - Severity
      - Fix
      - Covered by
+   * - R6
+     - A 0.1 ns step limit read 148.1 fJ; converged, the comparator spent
+       about 150.5 fJ.
+     - breaks comparator_energy
+     - Energy decks at 25 ps with a tight truncation tolerance; the decided
+       latch's NMOS keeper removed, detectors 0.3 um.
+     - comparator_energy, comparator_energy_step
    * - R7
      - The documents had CAL pulsed, the first DONE twelve cycles after
        reset, and one lost conversion after any power-up.

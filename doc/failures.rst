@@ -612,8 +612,67 @@ Comparator energy above its 130 fJ budget
    twin, 149.8 fJ; elements 4 % smaller, 149.2 fJ; smaller SR-latch and clock
    buffer PMOS, 148.1 fJ, the design as built. Detectors of 0.9 to 1.2 um and
    0.15 um reset PMOS could not be drawn clean. The preamp's share rose from
-   60 to 66.6 fJ with the array's wiring, and the budget row stays listed with
-   148.1 fJ.
+   60 to 66.6 fJ with the array's wiring, and the budget row stayed listed
+   with 148.1 fJ until the entry below. All of these figures come from the
+   energy deck's 0.1 ns step limit.
+
+Comparator energy over its row once the step converged
+   The energy deck ran its transient with a 0.1 ns step limit and ngspice's
+   default truncation tolerance, and read 148.1 fJ at tt (CI run of 187752c).
+   The same deck on the same extracted netlist read 150.17, 150.64, 150.59
+   and 150.57 fJ with step limits of 25, 12.5, 10 and 5 ps (scratch copies of
+   a ``signoff sim`` run's deck at tt, 2026-12-27), so the comparator was over
+   the specification's 150 fJ and the coarse step had hidden it. The clock
+   buffers and the latch switch within a few ps, and with the default
+   tolerance the 0.1 ns step passed over part of their supply current. With
+   the truncation tolerance at 0.05 the same deck read 150.37 fJ at 0.1 ns and
+   150.41 fJ at 50 ps. The energy decks now bound the step at 25 ps with that
+   tolerance, and comparator_energy reruns its transient at 12.5 ps and
+   prints the change as comparator_energy_step.
+
+   The converged split by group (the split deck at a 20 ps step on the same
+   netlist) put 35.9 fJ in the decided latch, 20.5 fJ of it through the
+   detectors. The detector had to overpower the latch's NMOS keeper (0.15/2
+   on DEC, gate on DECB), so DEC rose 0.92 ns after the latch outputs had
+   split by 0.4 VDDA and the internal clock fell 1.36 ns after it, while the
+   losing side of the preamp kept drawing the tail current and the keeper's
+   long gate loaded DECB. First attempt, the extracted netlist with the keeper
+   deleted: 128.9 fJ, and redrawn without it, 127.27 fJ at 25 ps and 127.32 fJ
+   at 12.5 ps (``signoff sim`` of comparator_energy). That drawing lost
+   decisions at ff_hot (next entry). Second attempt, the detectors narrowed
+   from 0.8 to 0.3 um as well: 125.51 fJ at tt, 0.049 fJ from the figure at
+   12.5 ps (``signoff sim`` of comparator_energy, 2026-12-27). DEC now rises
+   0.60 ns and the internal clock falls 0.92 ns after the split, and the CLKC
+   falling edge costs 13.4 fJ against 20.2 fJ (20 ps scratch transients of
+   the two netlists).
+
+The SR latch missed decisions at ff_hot without the keeper
+   Without the NMOS keeper and with 0.8 um detectors, the trim deck at ff_hot
+   stopped on its first search (trip point outside +-30 mV at code 128). At
+   +-30 mV the latch outputs split fast while the winning one was still near
+   0.6 V, a detector set DEC at once, and the self-timed reset pulled LN back
+   up while LNB had reached only 0.76 V, so the NOR latch kept its old state.
+   The keeper's delay had been giving the SR latch that time. In scratch
+   transients at ff_hot, with the input stepped every 200 ns through +-3,
+   +-10, +-30 and +-100 mV, the extracted netlist with its detectors resized
+   to 0.4, 0.3 and 0.2 um decided every step correctly, and the lowest peak
+   of LNB or LPB rose from 0.95 to 1.06 and 1.16 V. A weaker DECB inverter
+   (0.15 um, or L = 0.3 um) still lost the +-30 mV steps. The detectors are
+   now 0.3 um. Drawn, the cell decides every step of that sequence and of
+   one through +-30 mV, +-0.5 V, +-1 mV and +-0.2 mV correctly at tt, ss_cold,
+   ff_hot and ff_hot with VDDA at 1.08 V, with LNB or LPB reaching at least
+   1.06 V at ff_hot. The evaluations bench counts latch splits and decided
+   edges and could not see a lost decision; the trim deck, which reads Q,
+   found it.
+
+The noise bench read DEC high without the keeper
+   comparator_noise freezes a copy of the comparator at the instant the latch
+   fires and asks .noise for its preamp. Without the NMOS keeper its
+   operating point put DEC high, which stopped the internal clock, so the tail
+   was off and the estimate read 5942 LSB. The bench now holds DEC of the
+   frozen copy low with a source, as it is until the latch splits, and reads
+   0.237 LSB at tt and 105 C with the drawing as built (``signoff sim``,
+   2026-12-27), against 0.24 LSB with the keeper.
 
 The power bench stopped again in CI
    In the CI run of bf62fbe the power bench (trapezoidal integration, 10 TOhm
