@@ -56,11 +56,15 @@ let tstop = 500n
 let tsample = 390n
 let resolution_mv = 0.01
 
+* Carry pairs searched, of the eleven below in their order. pleta.trim sets
+* fewer for the short run of the carries into bits 7 and 6 alone.
+let npairs = 11
+
 * Searches in order, each with its code, TRIMH and window: 0 is +-30 mV, 1 is
 * +-2.5 mV around the straight line between the end codes, 2 runs from 0.8 mV
 * below to 0.3 mV above the trip point of a reference search (the code one
 * higher), and 3 from 0.3 mV below to 0.6 mV above it (TRIMH high).
-let n = 27
+let n = 5 + 2 * npairs
 let codes = vector(n)
 let halves = 0 * vector(n)
 let kinds = 0 * vector(n)
@@ -88,7 +92,7 @@ let pairs[8] = 132
 let pairs[9] = 130
 let pairs[10] = 129
 let pair = 0
-while pair < 11
+while pair < npairs
   let upper = 4 + 2 * pair
   let codes[upper] = pairs[pair]
   let kinds[upper] = 1
@@ -97,10 +101,11 @@ while pair < 11
   let refs[upper + 1] = upper
   let pair = pair + 1
 end
-let codes[26] = 128
-let halves[26] = 1
-let kinds[26] = 3
-let refs[26] = 0
+let halfsearch = n - 1
+let codes[halfsearch] = 128
+let halves[halfsearch] = 1
+let kinds[halfsearch] = 3
+let refs[halfsearch] = 0
 
 let search = 0
 while search < n
@@ -277,7 +282,7 @@ if trim_high_mv <= 0
   let backward_steps = backward_steps + 1
 end
 let carry = 3
-while carry < 26
+while carry < halfsearch
   let step = trips[refs[carry]] - trips[carry]
   if step < 0
     let backward_steps = backward_steps + 1
@@ -287,7 +292,7 @@ while carry < 26
   end
   let carry = carry + 2
 end
-let half_step_mv = trips[26] - trips[0]
+let half_step_mv = trips[halfsearch] - trips[0]
 let trip_mid_mv = trips[0]
 echo "trip_mid_mv = $&trip_mid_mv"
 echo "trim_low_mv = $&trim_low_mv"

@@ -471,8 +471,8 @@ The comparator as drawn by layout/pleta_comparator.py (doc/layout.rst).
 Area
 ----
 
-Only the comparator is drawn, 14.19 um by 45.22 um with its trim array
-(641.4 um2 by signoff's count). The rest of the macro is estimated from its
+Only the comparator is drawn, 13.89 um by 45.22 um with its trim array
+(628.0 um2 by signoff's count). The rest of the macro is estimated from its
 schematics and the flow run of the CI run above. The estimate assumes a pitch
 of 2.5 um for each DAC unit, with its Metal5 bottom plate, strap and spacing,
 and 60 % utilisation for the logic.
@@ -480,7 +480,7 @@ and 60 % utilisation for the logic.
 ===================================  =============  ========================================
 Block                                Area (um2)     Basis
 ===================================  =============  ========================================
-Comparator with its trim array       640            drawn
+Comparator with its trim array       630            drawn
 DAC arrays, 2 x 1025 units           12,800         1.14 um cap_cmim at a 2.5 um pitch
 Bit switches and drivers             600            estimate from the device sizes
 VCM decoupling, 4 x 50 um cap_cmim   10,400         capacitors with 1 um margins
@@ -497,7 +497,7 @@ registers, trim code and clock gate (60 flip-flops against 32).
 Not yet met
 -----------
 
-Three rows of our own are missed, and each is listed in signoff/pending with
+Two rows of our own are missed, and each is listed in signoff/pending with
 its best figure after three recorded attempts (doc/failures.rst):
 
 - top_plate_droop_low_supply: with VDDA at 1.08 V at the fast corner and
@@ -506,9 +506,6 @@ its best figure after three recorded attempts (doc/failures.rst):
   smaller switch would lose settling at ss_cold. The conversion there still
   meets the specification: the eight DC levels convert with 0 LSB of error
   and the codes near both ends of full scale with 1 LSB.
-- comparator_energy_budget: 148.1 fJ at the middle trim code against 130 fJ.
-  The trim array's wiring adds to the integrating nodes FN and FP. The energy
-  row of the specification, 150 fJ, is met.
 - model_trim_match: the model's calibrated code lies 1 to 2 steps from the
   transistors' on the three samples at tt, against 1 step. The transistors'
   residual (cal_residual) is met on every sample.

@@ -29,8 +29,10 @@ the CI run of commit a8e0df5, with the drawn comparator extracted, and rows 4,
      - A decided latch, set when exactly one latch output is low (read through
        detectors skewed low) and cleared only while CLKC is low. The internal
        clock is CLKC and not decided.
-     - comparator_energy (evaluations per pulse at 1 mV, 10 mV and 0.5 V must
-       be exactly one), comparator_delay (polarity at +-1 mV and +-0.2 mV)
+     - comparator_evaluations (evaluations per pulse at 1 mV, 10 mV and
+       0.5 V must be exactly one, each with the decided latch set while CLKC
+       is high), comparator_energy over four cycles, comparator_delay
+       (polarity at +-1 mV and +-0.2 mV)
    * - 2
      - The kit draws mismatch in expansion order, so a kit device ahead of the
        comparator, or a different device order, gives the test-mode deck a
@@ -236,7 +238,7 @@ Findings on the converter as built
        about 150.5 fJ.
      - breaks comparator_energy
      - Energy decks at 25 ps with a tight truncation tolerance; the decided
-       latch's NMOS keeper removed, detectors 0.3 um.
+       latch's NMOS keeper removed, detectors 0.2/0.2 um.
      - comparator_energy, comparator_energy_step
    * - R7
      - The documents had CAL pulsed, the first DONE twelve cycles after

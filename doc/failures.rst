@@ -665,6 +665,20 @@ The SR latch missed decisions at ff_hot without the keeper
    edges and could not see a lost decision; the trim deck, which reads Q,
    found it.
 
+   The 0.3 um detectors still lost decisions with mismatch drawn. In a
+   ``.ci/run`` of 622e87f on this machine the test-mode comparator deck at
+   ff_hot, sample 2, read the offset as -32.0 mV and the trip error as
+   26.25 mV: at -16 mV LP fell but Q stayed high. In scratch transients of
+   that drawing at ff_hot with the kit's mismatch on seeds 1 to 7 (the input
+   stepped through 0, -8, -4, -2 mV and back, 50 decisions a seed), the
+   lowest peak of LNB or LPB was 0.92 V on seed 2; with 0.15/0.13 detectors
+   it fell to 0.86 V and six decisions were lost, with 0.2/0.13 it was 1.05
+   to 1.19 V, and with 0.2/0.2 1.19 to 1.25 V on all seven seeds with no
+   decision lost. The detectors are now 0.2/0.2: the longer gate makes DEC
+   rise later after the split. Detectors fed from LNB and LPB in place of LN
+   and LP drew 3.5 pJ a decision, because DEC then discharged through them
+   after the reset.
+
 The noise bench read DEC high without the keeper
    comparator_noise freezes a copy of the comparator at the instant the latch
    fires and asks .noise for its preamp. Without the NMOS keeper its
@@ -686,6 +700,14 @@ The power bench stopped again in CI
    instants when they were ended unfinished at 12.2 and 12.6 us. pleta.power
    now integrates with gear first and runs trap after a stop.
 
+   In a ``.ci/run`` of 622e87f on this machine the gear transient stopped at
+   5.93 us on FN and ngspice exited 1 after the stop. pleta.bench read the
+   exit status before the log, so the stop was taken for another failure and
+   the trap run never started. bench.run_deck now reports a stop in the log as the cause even
+   when ngspice exits non-zero, and the test-mode decks, one of which stopped
+   in the same run at ss_cold (sample 1, 0.52 us, on THB), run again with
+   trap after a stop as the power bench does.
+
 The trim deck stopped at tt in CI
    In the same run one trial of the trim deck at tt (code 31, -12.50 mV)
    stopped 4.3 ns in on TRIMH's complement line despite the 1 TOhm shunt, and
@@ -706,3 +728,18 @@ A coarser step for the trim deck
    128 step read 0.031 mV against 0.065 mV, so the step limit sets the
    accuracy of the 0.01 mV bisection and stays at 0.2 ns. CI took 90.8
    minutes in the run of 187752c, listed as ci_run_time in signoff/pending.
+
+CI past its 120 minutes
+   The CI run of 622e87f did not finish within CI's 120 minutes: it was
+   ended while signoff ran the planted faults. In a ``.ci/run`` of the same
+   commit on this machine the benches of signoff/pleta.toml took 92 minutes
+   and the faults another 53, because signoff runs the faults after every
+   bench, and the trim-line fault reran the whole trim deck (27 searches,
+   about 25 minutes a corner) at all three corners, two at a time, and the
+   DAC fault five samples of sndr. The energy decks at their 25 ps step
+   limit added about 25 CPU-minutes. The faults are now judged on short
+   rows: the trim-line fault on trim_monotonic_high_bits, the same trim
+   searches over the carries into bits 7 and 6 alone at tt (nine searches),
+   and the DAC fault on dac_transfer, the sampling bench's code steps at
+   0 V, which reads 4.77 LSB with the fault at tt (``signoff sim`` of a
+   patched copy, 2026-12-27) against 0.25 LSB.

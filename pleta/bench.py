@@ -39,6 +39,10 @@ def command_netlist():
         return rundir, header, cells, handle.read()
 
 
+class ExitStatus(MeasurementError):
+    """A tool that finished with a non-zero exit code."""
+
+
 def run_logged(command, log, cwd, timeout, environment=None):
     """Run a tool with its output in a log; any failure to finish or a non-zero exit is an error."""
     with open(log, "w") as handle:
@@ -50,7 +54,7 @@ def run_logged(command, log, cwd, timeout, environment=None):
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:
-        raise MeasurementError(f"{command[0]} exited {result.returncode}, see {log}")
+        raise ExitStatus(f"{command[0]} exited {result.returncode}, see {log}")
     return text
 
 
@@ -101,8 +105,38 @@ def run_deck(rundir, deck, timeout=DECK_TIMEOUT, retries=False):
     when that fails too.
     """
     log = os.path.splitext(deck)[0] + ".log"
-    text = run_logged(["ngspice", "-b", deck], log, rundir, timeout)
+    try:
+        text = run_logged(["ngspice", "-b", deck], log, rundir, timeout)
+    except ExitStatus:
+        # After a stop the rest of a script can fail as well, and ngspice then
+        # exits non-zero. The stop is still the cause, so it is reported as one.
+        if not retries:
+            with open(log) as handle:
+                check_log(handle.read(), log)
+        raise
     return check_retried(text, log) if retries else check_log(text, log)
+
+
+# Integration methods in the order tried by a deck that runs again after a
+# stop: SG13G2's MOS stop some transients with a timestep too small at one
+# instant, and another method steps past it.
+METHODS = ("gear", "trap")
+
+
+def run_methods(rundir, write_deck, methods=METHODS):
+    """Run a deck with each integration method in turn until one runs through.
+
+    write_deck(method, attempt) writes the deck for that method and returns its
+    path. Returns the log of the run that went through and the number of runs.
+    """
+    for attempt, method in enumerate(methods):
+        deck = write_deck(method, attempt)
+        try:
+            return run_deck(rundir, deck), attempt + 1
+        except AnalysisStopped as error:
+            if attempt == len(methods) - 1:
+                raise
+            print(f"{os.path.basename(deck)} stopped, run again with {methods[attempt + 1]} integration: {error}")
 
 
 def figure(text, name, deck):

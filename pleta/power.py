@@ -18,12 +18,11 @@ SUPPLIES = {"vdda": "charge_vdda", "vref": "charge_vref", "vddd": "charge_vddd"}
 # to the second.
 CYCLES = 23.5
 SKIP = 0
-# Integration methods in the order tried. A transient that stops with a
-# timestep too small runs once more with the next. In the CI run of bf62fbe the
-# trapezoidal deck stopped at 9.27 us at tt on the comparator's latch node QPS,
-# and again with a 10 ns step limit, xmu=0.4 or trtol=1, each at another clock
-# edge; with gear integration the same deck ran through, in 16.5 minutes.
-METHODS = ("gear", "trap")
+# A transient that stops with a timestep too small runs once more with trap
+# (bench.run_methods). In the CI run of bf62fbe the trapezoidal deck stopped at
+# 9.27 us at tt on the comparator's latch node QPS, and again with a 10 ns step
+# limit, xmu=0.4 or trtol=1, each at another clock edge; with gear integration
+# the same deck ran through, in 16.5 minutes.
 
 
 def average_power(time, charge, volts, start, stop):
@@ -96,21 +95,17 @@ def measure():
     with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
         handle.write(testmode.spiceinit(pdk_root))
 
-    for attempt, method in enumerate(METHODS):
+    def write_deck(method, attempt):
         deck = os.path.join(rundir, "power.sp" if attempt == 0 else f"power_{attempt + 1}.sp")
         with open(deck, "w") as handle:
             handle.write(netlist.substitute(template, {
                 "HEADER": bench.environment("SIGNOFF_HEADER"), "NETLIST": cells, "STDCELL": stdcell,
                 "LOGIC": logic, "HIERARCHY": hierarchy(root, cell_text), "CYCLES": CYCLES, "METHOD": method}))
-        try:
-            testmode.run_deck(rundir, deck)
-            break
-        except bench.AnalysisStopped as error:
-            if attempt == len(METHODS) - 1:
-                raise
-            print(f"{os.path.basename(deck)} stopped, run again with {METHODS[attempt + 1]} integration: {error}")
+        return deck
+
+    _, transients = bench.run_methods(rundir, write_deck)
     figures = measure_file(os.path.join(rundir, "power.dat"), bench.corner_value("vdd"), bench.corner_value("vref"))
-    figures["transients"] = attempt + 1
+    figures["transients"] = transients
     return figures
 
 

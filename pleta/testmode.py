@@ -140,13 +140,20 @@ def measure():
     }
 
     results = {}
+    transients = 0
     for kind, setup, extra in (("comparator", COMPARATOR, ""), ("converter", CONVERTER, hierarchy(root, cell_text))):
         values = dict(common, KIND=kind, EXTRA=extra,
                       MISMATCH=mismatch_lines(devices, setup["PREFIX"]),
                       **{key: value for key, value in setup.items() if key != "PREFIX"})
-        deck = os.path.join(rundir, f"testmode_{kind}.sp")
-        write_deck(deck, template, values)
-        results[kind] = parse_log(run_deck(rundir, deck), deck)
+
+        def write(method, attempt):
+            deck = os.path.join(rundir, f"testmode_{kind}.sp" if attempt == 0 else f"testmode_{kind}_{attempt + 1}.sp")
+            write_deck(deck, template, dict(values, METHOD=method))
+            return deck
+
+        text, runs = bench.run_methods(rundir, write)
+        results[kind] = parse_log(text, f"testmode_{kind}")
+        transients += runs
 
     offset, reference = results["comparator"]
     trip, converter = results["converter"]
@@ -159,6 +166,7 @@ def measure():
         "trip_mv": trip,
         "trip_error_mv": trip_error(trip, offset),
         "devices_compared": len(devices),
+        "transients": transients,
     }
 
 

@@ -104,12 +104,14 @@ XMRSTLP LP CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Decided latch
 * Each detector PMOS has its source on one latch output and its gate on the
 * other, so it conducts only once the outputs are split by more than |V_TP|.
-* A common-mode dip, however deep, leaves both off. They are narrow so that
+* A common-mode dip, however deep, leaves both off. They are weak so that
 * DEC, and with it the self-timed reset, lags the split long enough for the
-* SR latch to take the decision. At 0.8 um a 30 mV decision at ff_hot reset
-* the latch before the SR latch had flipped.
-XMDETN DEC LN LP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMDETP DEC LP LN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+* SR latch to take the decision: at 0.8/0.13 a 30 mV decision at ff_hot, and
+* at 0.3/0.13 a 16 mV one on a mismatch sample there, reset the latch before
+* the SR latch had flipped. At 0.2/0.2 LNB or LPB reaches at least 1.19 V at
+* ff_hot on seven mismatch samples.
+XMDETN DEC LN LP VDDA sg13_lv_pmos w=0.2u l=0.2u ng=1
+XMDETP DEC LP LN VDDA sg13_lv_pmos w=0.2u l=0.2u ng=1
 XMCLR DEC CLKCB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Weak PMOS keeper. DEC has no NMOS keeper: it is cleared while CLKC is low
 * and floats low for the few ns of an evaluation. The keeper is long so that

@@ -39,6 +39,15 @@ def test_deck_that_quits_with_an_error_fails(tmp_path):
         bench.run_deck(str(tmp_path), str(deck))
 
 
+def test_a_stop_that_ends_in_an_error_exit_is_an_analysis_stop(tmp_path):
+    # After a stopped transient the power deck's script failed on and ngspice
+    # exited 1, which hid the stop from the bench that reruns a stopped deck.
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DECK.format(last='echo "doAnalyses: TRAN:  Timestep too small; time = 5.9e-06"\nquit 1'))
+    with pytest.raises(bench.AnalysisStopped, match="Timestep too small"):
+        bench.run_deck(str(tmp_path), str(deck))
+
+
 def test_absent_deck_fails(tmp_path):
     with pytest.raises(MeasurementError):
         bench.run_deck(str(tmp_path), str(tmp_path / "absent.sp"))
@@ -97,3 +106,31 @@ def test_a_lost_vector_fails_a_deck_that_retries():
 def test_a_stop_in_a_deck_without_retries_is_an_analysis_stop():
     with pytest.raises(bench.AnalysisStopped, match="ngspice stopped"):
         bench.check_log(read_case("trim_retried.log"), "comparator_trim.log")
+
+
+def stopping_deck(folder, stops):
+    """A deck writer whose gear deck reports a stop, and whose trap deck too if stops is 2."""
+    def write(method, attempt):
+        deck = folder / f"divider_{method}.sp"
+        stop = 'echo "doAnalyses: TRAN:  Timestep too small; time = 5.9e-06"' if attempt < stops else ""
+        deck.write_text(DECK.format(last=f'echo "method = {method}"\n{stop}'))
+        return str(deck)
+    return write
+
+
+def test_a_stopped_deck_runs_again_with_trap(tmp_path, capsys):
+    text, runs = bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 1))
+    assert runs == 2
+    assert "method = trap" in text
+    assert "run again with trap" in capsys.readouterr().out
+
+
+def test_a_deck_that_stops_with_every_method_fails(tmp_path):
+    with pytest.raises(bench.AnalysisStopped):
+        bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 2))
+
+
+def test_a_deck_that_runs_through_runs_once(tmp_path):
+    text, runs = bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 0))
+    assert runs == 1
+    assert "method = gear" in text
