@@ -52,8 +52,11 @@ set num_threads=1
 save v(q)
 
 let half = vddc/2
-let tstop = 500n
 let tsample = 390n
+* The transient ends 5 ns after Q is read: ngspice takes the same steps up to
+* that instant as in a longer run, so the read is the same and the rest of
+* the second cycle is not simulated.
+let tstop = tsample + 5n
 let resolution_mv = 0.01
 
 * Carry pairs searched, of the eleven below in their order. pleta.trim sets

@@ -46,8 +46,11 @@ save v(q) i(vdda)
 
 let half = vddc/2
 let period = 833n
-let search_stop = 100n + 2 * period
 let search_sample = 100n + period + 400n
+* A search transient ends 5 ns after Q is read: ngspice takes the same steps up to
+* that instant as in a longer run, so the read is the same and the rest of
+* the second cycle is not simulated.
+let search_stop = search_sample + 5n
 * The energy is taken over two decisions after the first, not four as in the
 * energy deck, because at its step limit each transient takes minutes and
 * every decision at a held input costs the same to 0.01 fJ.

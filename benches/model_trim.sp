@@ -53,8 +53,11 @@ save v(q)
 
 let half = vddc/2
 let period = 833n
-let tstop = 100n + 2 * period
 let tsample = 100n + period + 400n
+* The transient ends 5 ns after Q is read: ngspice takes the same steps up to
+* that instant as in a longer run, so the read is the same and the rest of
+* the second cycle is not simulated.
+let tstop = tsample + 5n
 
 * The ends of the array and the middle code, TRIMH low throughout
 let codes = vector(3)

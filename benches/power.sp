@@ -48,11 +48,12 @@ XBCAL cal cal_src vbench 0 sg13g2_buf_2
 * comparator without trim 10 TOhm gave the same figures as 100 TOhm within
 * 0.001 uW. The CI run of bf62fbe then stopped at 9.27 us on the latch node
 * QPS, and a 10 ns step limit, xmu=0.4 or trtol=1 each stopped at another clock
-* edge, while gear integration with the same shunt ran through. pleta.power
-* therefore runs gear (@METHOD@ here) first and trap after a stop.
-.options method=@METHOD@ rshunt=1e13
+* edge, while gear integration with the same shunt ran through. Without the
+* decided latch's NMOS keeper, gear stopped too, and pleta.power now tries the
+* settings of its list in turn (integration here, step limit on .tran).
+.options @METHOD@ rshunt=1e13
 
-.tran 20n {tfirst + @CYCLES@ * tclk}
+.tran 20n {tfirst + @CYCLES@ * tclk} 0 @MAX_STEP@
 .control
 set num_threads=1
 save v(done) i(vdda) i(vref) i(vddd)

@@ -33,8 +33,9 @@ XBCAL cal cal_src vddd 0 sg13g2_buf_2
 * every node. Without it the comparator deck at ff_hot, sample 2, stopped with
 * a timestep too small on a trim-line node 3 ns into a decision; the shunt
 * draws at most 1.3 pA a node, and with it that sample's trip error is 0.26 mV.
-* A deck that still stops runs again with trap (@METHOD@ here).
-.options method=@METHOD@ reltol=1e-4 rshunt=1e12
+* A deck that still stops runs again with trap, then with trap and 0.01 fF on
+* every node (bench.run_methods puts the setting in place of @METHOD@).
+.options @METHOD@ reltol=1e-4 rshunt=1e12
 .csparam vddc={vdd}
 .tran 20n @STOP@
 .control

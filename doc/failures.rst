@@ -708,6 +708,26 @@ The power bench stopped again in CI
    in the same run at ss_cold (sample 1, 0.52 us, on THB), run again with
    trap after a stop as the power bench does.
 
+   On the drawing with 0.2/0.2 um detectors, in a ``.ci/run`` of 0361882 on
+   this machine, gear and trap both stopped at the clock edge of 11.77 us on
+   FN. Copies of that run's deck, each run once: gear with 0.01 fF on every
+   node (cshunt) stopped at 9.27 us and trap with it at 19.69 us, both on THB;
+   the clock 0.5 ns later stopped at 8.43 us on QPS; a 1 TOhm shunt at
+   7.19 us on THB; gear with a 5 ns step limit ran through and read 1.442 uW
+   of analog power (VDDA 1.134, VREF 0.308 uW) and 1.622 uW of logic power.
+   pleta.power now tries gear with a 5 ns step limit first, then gear and trap
+   at the deck's 20 ns step, then trap with 0.01 fF on every node. The VDDA
+   figure is not the converter's: a copy of the run that saved the
+   comparator's nodes shows that the decision at 10.52 us, with -0.15 mV at
+   the comparator, stayed balanced for its whole CLKC pulse (LN and LP both at
+   0.64 V, FN and FP at 0.21 V, DEC low), and drew 6.07 pC from VDDA against
+   0.32 pC for the decision before it. The trap run, which stopped later,
+   resolved that decision at once and drew 0.34 pC over the same half
+   microsecond. Gear with steps of nanoseconds damps the latch's growth, so a
+   balanced latch can stay balanced; the excess is about 0.69 uW. It is
+   listed in signoff/pending as power_balanced_decision until a setting that
+   resolves the decision runs through.
+
 The trim deck stopped at tt in CI
    In the same run one trial of the trim deck at tt (code 31, -12.50 mV)
    stopped 4.3 ns in on TRIMH's complement line despite the 1 TOhm shunt, and

@@ -117,17 +117,22 @@ def run_deck(rundir, deck, timeout=DECK_TIMEOUT, retries=False):
     return check_retried(text, log) if retries else check_log(text, log)
 
 
-# Integration methods in the order tried by a deck that runs again after a
-# stop: SG13G2's MOS stop some transients with a timestep too small at one
-# instant, and another method steps past it.
-METHODS = ("gear", "trap")
+# Integration settings, as words of a .options line, in the order tried by a
+# deck that runs again after a stop: SG13G2's MOS stop some transients with a
+# timestep too small at one instant, and another setting steps past it. The
+# last puts 0.01 fF from every node to ground (cshunt).
+GEAR = "method=gear"
+TRAP = "method=trap"
+TRAP_CSHUNT = "method=trap cshunt=1e-17"
+METHODS = (GEAR, TRAP, TRAP_CSHUNT)
 
 
 def run_methods(rundir, write_deck, methods=METHODS):
-    """Run a deck with each integration method in turn until one runs through.
+    """Run a deck with each integration setting in turn until one runs through.
 
-    write_deck(method, attempt) writes the deck for that method and returns its
-    path. Returns the log of the run that went through and the number of runs.
+    write_deck(method, attempt) writes the deck for that setting and returns
+    its path. Returns the log of the run that went through and the number of
+    runs.
     """
     for attempt, method in enumerate(methods):
         deck = write_deck(method, attempt)
@@ -136,7 +141,7 @@ def run_methods(rundir, write_deck, methods=METHODS):
         except AnalysisStopped as error:
             if attempt == len(methods) - 1:
                 raise
-            print(f"{os.path.basename(deck)} stopped, run again with {methods[attempt + 1]} integration: {error}")
+            print(f"{os.path.basename(deck)} stopped, run again with {methods[attempt + 1]}: {error}")
 
 
 def figure(text, name, deck):

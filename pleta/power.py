@@ -5,6 +5,7 @@
 
 import os
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -18,11 +19,29 @@ SUPPLIES = {"vdda": "charge_vdda", "vref": "charge_vref", "vddd": "charge_vddd"}
 # to the second.
 CYCLES = 23.5
 SKIP = 0
-# A transient that stops with a timestep too small runs once more with trap
-# (bench.run_methods). In the CI run of bf62fbe the trapezoidal deck stopped at
-# 9.27 us at tt on the comparator's latch node QPS, and again with a 10 ns step
-# limit, xmu=0.4 or trtol=1, each at another clock edge; with gear integration
-# the same deck ran through, in 16.5 minutes.
+
+
+class Setting(NamedTuple):
+    """Words of the deck's .options line and the transient's step limit."""
+    options: str
+    max_step: str
+
+    def __str__(self):
+        return f"{self.options} and a {self.max_step} step limit"
+
+
+# Settings in the order tried: a transient that stops with a timestep too
+# small runs again with the next (bench.run_methods). In a .ci/run of 0361882
+# on the drawing without the decided latch's NMOS keeper, gear and trap with
+# the deck's 20 ns step stopped at the clock edge of 11.77 us on FN, gear with
+# 0.01 fF on every node at 9.27 us and trap with it at 19.69 us on THB, while
+# gear with a 5 ns step limit ran through (copies of that run's deck). Gear at
+# 20 ns had run through in the CI run of 187752c, before that change. In that
+# run one decision, at -0.15 mV, stayed balanced for its whole CLKC pulse and
+# drew 5.7 pC more than the others, which the trap run resolved at once, so
+# the figure can read high (doc/failures.rst).
+SETTINGS = (Setting(bench.GEAR, "5n"), Setting(bench.GEAR, "20n"), Setting(bench.TRAP, "20n"),
+            Setting(bench.TRAP_CSHUNT, "20n"))
 
 
 def average_power(time, charge, volts, start, stop):
@@ -100,10 +119,11 @@ def measure():
         with open(deck, "w") as handle:
             handle.write(netlist.substitute(template, {
                 "HEADER": bench.environment("SIGNOFF_HEADER"), "NETLIST": cells, "STDCELL": stdcell,
-                "LOGIC": logic, "HIERARCHY": hierarchy(root, cell_text), "CYCLES": CYCLES, "METHOD": method}))
+                "LOGIC": logic, "HIERARCHY": hierarchy(root, cell_text), "CYCLES": CYCLES,
+                "METHOD": method.options, "MAX_STEP": method.max_step}))
         return deck
 
-    _, transients = bench.run_methods(rundir, write_deck)
+    _, transients = bench.run_methods(rundir, write_deck, SETTINGS)
     figures = measure_file(os.path.join(rundir, "power.dat"), bench.corner_value("vdd"), bench.corner_value("vref"))
     figures["transients"] = transients
     return figures

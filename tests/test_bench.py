@@ -109,9 +109,9 @@ def test_a_stop_in_a_deck_without_retries_is_an_analysis_stop():
 
 
 def stopping_deck(folder, stops):
-    """A deck writer whose gear deck reports a stop, and whose trap deck too if stops is 2."""
+    """A deck writer whose first stops decks report a stop."""
     def write(method, attempt):
-        deck = folder / f"divider_{method}.sp"
+        deck = folder / f"divider_{attempt}.sp"
         stop = 'echo "doAnalyses: TRAN:  Timestep too small; time = 5.9e-06"' if attempt < stops else ""
         deck.write_text(DECK.format(last=f'echo "method = {method}"\n{stop}'))
         return str(deck)
@@ -121,16 +121,30 @@ def stopping_deck(folder, stops):
 def test_a_stopped_deck_runs_again_with_trap(tmp_path, capsys):
     text, runs = bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 1))
     assert runs == 2
-    assert "method = trap" in text
-    assert "run again with trap" in capsys.readouterr().out
+    assert "method = method=trap\n" in text
+    assert "run again with method=trap:" in capsys.readouterr().out
 
 
-def test_a_deck_that_stops_with_every_method_fails(tmp_path):
+def test_a_deck_that_stops_twice_runs_with_a_node_capacitance(tmp_path, capsys):
+    text, runs = bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 2))
+    assert runs == 3
+    assert "method = method=trap cshunt=1e-17" in text
+    assert "run again with method=trap cshunt=1e-17" in capsys.readouterr().out
+
+
+def test_a_deck_that_stops_with_every_setting_fails(tmp_path):
     with pytest.raises(bench.AnalysisStopped):
-        bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 2))
+        bench.run_methods(str(tmp_path), stopping_deck(tmp_path, len(bench.METHODS)))
 
 
 def test_a_deck_that_runs_through_runs_once(tmp_path):
     text, runs = bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 0))
     assert runs == 1
-    assert "method = gear" in text
+    assert "method = method=gear" in text
+
+
+def test_the_settings_can_come_in_another_order(tmp_path):
+    order = (bench.TRAP_CSHUNT, bench.GEAR)
+    text, runs = bench.run_methods(str(tmp_path), stopping_deck(tmp_path, 1), order)
+    assert runs == 2
+    assert "method = method=gear" in text

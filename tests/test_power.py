@@ -81,3 +81,15 @@ def test_deck_connects_every_converter_pin():
     # CAL held low through a bench buffer
     assert any(line.split()[:3] == ["XBCAL", "cal", "cal_src"] for line in texts["benches/power.sp"])
     assert "VCAL cal_src 0 0" in texts["benches/power.sp"]
+
+
+def test_the_deck_takes_each_setting_s_options_and_step_limit():
+    with open(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "power.sp")) as handle:
+        template = handle.read()
+    first = power.SETTINGS[0]
+    text = netlist.substitute(template, {"HEADER": "h.spice", "NETLIST": "c.spice", "STDCELL": "s.spice",
+                                         "LOGIC": "l.spice", "HIERARCHY": "", "CYCLES": power.CYCLES,
+                                         "METHOD": first.options, "MAX_STEP": first.max_step})
+    assert f".options {first.options} rshunt=1e13\n" in text
+    assert f".tran 20n {{tfirst + {power.CYCLES} * tclk}} 0 {first.max_step}\n" in text
+    assert str(first) == f"{first.options} and a {first.max_step} step limit"
