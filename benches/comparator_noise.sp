@@ -35,17 +35,15 @@ XLOADQB QBL QB VDDD 0 sg13g2_inv_1
 XLOADQH QHL QH VDDD 0 sg13g2_inv_1
 XLOADQBH QBHL QBH VDDD 0 sg13g2_inv_1
 
-* FN and FP held at the firing level, the latch outputs at their reset level
-* and DEC clear, as it is until the latch splits. DEC has no keeper of its own
-* while it is low, so it must be held here. The differential current into the
-* holding sources is the preamp output.
+* FN and FP held at the firing level, the latch outputs at their reset level;
+* the differential current into the holding sources is the preamp output.
 VHOLDFN XHOLD.FN 0 {vdd/2}
 VHOLDFP XHOLD.FP 0 {vdd/2}
 VHOLDLN XHOLD.LN 0 {vdd}
 VHOLDLP XHOLD.LP 0 {vdd}
-VHOLDDEC XHOLD.DEC 0 0
 HOUTN OUTN 0 VHOLDFN 1
 HOUTP OUTP 0 VHOLDFP 1
+.nodeset v(xhold.dec)=0
 
 .control
 set num_threads=1

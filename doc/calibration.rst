@@ -8,7 +8,7 @@ that code. The code stays in use until the next calibration or reset, and it
 can be read on TRIM[7:0].
 
 The trim array sits in the drawn comparator (layout/pleta_comparator.py,
-13.89 um by 45.22 um with the array), and every bench runs it extracted. It
+14.19 um by 45.22 um with the array), and every bench runs it extracted. It
 was held out of the converter for one commit, on a test-mode miss that turned
 out to be a stopped transient in the bench (doc/failures.rst).
 

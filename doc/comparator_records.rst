@@ -113,31 +113,30 @@ brings every group to within 1.6 times its schematic share.
 Every split above ran with the energy bench's former 0.1 ns step limit, which
 read about 2.5 fJ low (doc/failures.rst). The split deck now runs with the
 energy bench's 25 ps step limit and tight truncation tolerance. With those
-settings, the drawing with the NMOS keeper on DEC and 0.8 um detectors (the
-layout of commit ff19451) and the drawing as built, without that keeper and
-with 0.2/0.2 um detectors, read (``make record-energy-split-extracted`` on
-each, tt, 2026-12-27):
+settings the drawing as built, with the NMOS keeper on DEC and 0.8 um
+detectors, and the drawing of the third recorded attempt at a lower energy,
+without that keeper and with 0.2/0.2 um detectors, read (``make
+record-energy-split-extracted`` on each, tt, 2026-12-27):
 
-================  =====================  ==========================
-Group             With the keeper (fJ)   As built (fJ)
-================  =====================  ==========================
-Clock buffers     23.0                   22.9
-Preamp            67.6                   64.5
-Latch             16.8                   14.9
-Decided latch     35.9                   18.7
-SR latch          7.1                    6.8
-Trim inverters    0.05                   0.05
-Sum               150.4                  127.9
-================  =====================  ==========================
+================  ======================  ================================
+Group             As built (fJ)           Without the keeper (fJ)
+================  ======================  ================================
+Clock buffers     23.0                    22.9
+Preamp            67.6                    64.5
+Latch             16.8                    14.9
+Decided latch     35.9                    18.7
+SR latch          7.1                     6.8
+Trim inverters    0.05                    0.05
+Sum               150.4                   127.9
+================  ======================  ================================
 
 Through the detectors pass 20.5 fJ with the keeper and 7.1 fJ without it. A
 detector that has to overpower the keeper charges DEC late and slowly, and
 the losing side of the preamp draws the tail current until the self-timed
-reset, so the keeper cost the decided latch 17 fJ and the preamp 3 fJ. An
-intermediate drawing with 0.3/0.13 um detectors read 125.5 fJ (62.7 fJ in
-the preamp); the longer detectors delay the self-timed reset, which the SR
-latch needs at ff_hot (doc/failures.rst), and the preamp draws 1.8 fJ more
-meanwhile.
+reset, so the keeper costs the decided latch 17 fJ and the preamp 3 fJ. The
+drawing without the keeper was left out because it moved two calibration
+rows (doc/failures.rst); an intermediate one with 0.3/0.13 um detectors read
+125.5 fJ but lost a decision at ff_hot.
 
 Offset against input common mode
 --------------------------------

@@ -471,8 +471,8 @@ The comparator as drawn by layout/pleta_comparator.py (doc/layout.rst).
 Area
 ----
 
-Only the comparator is drawn, 13.89 um by 45.22 um with its trim array
-(628.0 um2 by signoff's count). The rest of the macro is estimated from its
+Only the comparator is drawn, 14.19 um by 45.22 um with its trim array
+(641.4 um2 by signoff's count). The rest of the macro is estimated from its
 schematics and the flow run of the CI run above. The estimate assumes a pitch
 of 2.5 um for each DAC unit, with its Metal5 bottom plate, strap and spacing,
 and 60 % utilisation for the logic.
@@ -480,7 +480,7 @@ and 60 % utilisation for the logic.
 ===================================  =============  ========================================
 Block                                Area (um2)     Basis
 ===================================  =============  ========================================
-Comparator with its trim array       630            drawn
+Comparator with its trim array       640            drawn
 DAC arrays, 2 x 1025 units           12,800         1.14 um cap_cmim at a 2.5 um pitch
 Bit switches and drivers             600            estimate from the device sizes
 VCM decoupling, 4 x 50 um cap_cmim   10,400         capacitors with 1 um margins

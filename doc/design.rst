@@ -64,17 +64,6 @@ and their gate on the other, so they conduct only when the outputs have split,
 never on a common-mode dip. The latch outputs drive identical inverters into a
 NOR SR latch, so their load does not depend on the stored state.
 
-DEC has a weak PMOS keeper that holds it high from the decision until CLKC
-falls, and no NMOS keeper. It is cleared while CLKC is low and floats low for
-the few nanoseconds of an evaluation. A detector that has to overpower an NMOS
-keeper sets DEC late, and the losing side of the preamp draws the tail current
-all that time, which cost about 20 fJ a decision. The detectors are weak
-(0.2 um wide and 0.2 um long), because the self-timed reset must still wait
-for the SR latch. With 0.8 um detectors and no keeper, a 30 mV decision at
-ff_hot reset the latch while LNB had reached only 0.76 V, and Q kept its old
-state; with 0.3/0.13 um detectors a 16 mV decision was lost on one mismatch
-sample at ff_hot (doc/failures.rst).
-
 DAC, sampler and switches
 -------------------------
 

@@ -237,8 +237,9 @@ Findings on the converter as built
      - A 0.1 ns step limit read 148.1 fJ; converged, the comparator spent
        about 150.5 fJ.
      - breaks comparator_energy
-     - Energy decks at 25 ps with a tight truncation tolerance; the decided
-       latch's NMOS keeper removed, detectors 0.2/0.2 um.
+     - Energy decks at 25 ps with a tight truncation tolerance. Three
+       recorded attempts without the NMOS keeper failed other rows; the row
+       stays unmet and listed.
      - comparator_energy, comparator_energy_step
    * - R7
      - The documents had CAL pulsed, the first DONE twelve cycles after

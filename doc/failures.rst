@@ -641,10 +641,20 @@ Comparator energy over its row once the step converged
    at 12.5 ps (``signoff sim`` of comparator_energy). That drawing lost
    decisions at ff_hot (next entry). Second attempt, the detectors narrowed
    from 0.8 to 0.3 um as well: 125.51 fJ at tt, 0.049 fJ from the figure at
-   12.5 ps (``signoff sim`` of comparator_energy, 2026-12-27). DEC now rises
-   0.60 ns and the internal clock falls 0.92 ns after the split, and the CLKC
-   falling edge costs 13.4 fJ against 20.2 fJ (20 ps scratch transients of
-   the two netlists).
+   12.5 ps (``signoff sim`` of comparator_energy, 2026-12-27). DEC then rose
+   0.60 ns and the internal clock fell 0.92 ns after the split, and the CLKC
+   falling edge cost 13.4 fJ against 20.2 fJ (20 ps scratch transients of
+   the two netlists), but that drawing lost a decision at ff_hot with
+   mismatch (next entry). Third attempt, detectors of 0.2/0.2 um: 127.89 fJ
+   at tt, 0.044 fJ from the figure at 12.5 ps, and every decision taken; in
+   its ``.ci/run`` (0361882, on this machine) model_trim_match read 3 steps
+   on sample 3 against 2 before and cal_converter 2 steps (159 against 157)
+   against its limit of 1, and the calibration search of sample 1 at tt and
+   one offset run stopped with a timestep too small on THB. A change that
+   worsens model_trim_match is left out, so all three attempts are, and the
+   drawing as built keeps the NMOS keeper and the 0.8 um detectors:
+   comparator_energy stays unmet and is listed in signoff/pending with its
+   figure.
 
 The SR latch missed decisions at ff_hot without the keeper
    Without the NMOS keeper and with 0.8 um detectors, the trim deck at ff_hot
@@ -657,8 +667,8 @@ The SR latch missed decisions at ff_hot without the keeper
    +-10, +-30 and +-100 mV, the extracted netlist with its detectors resized
    to 0.4, 0.3 and 0.2 um decided every step correctly, and the lowest peak
    of LNB or LPB rose from 0.95 to 1.06 and 1.16 V. A weaker DECB inverter
-   (0.15 um, or L = 0.3 um) still lost the +-30 mV steps. The detectors are
-   now 0.3 um. Drawn, the cell decides every step of that sequence and of
+   (0.15 um, or L = 0.3 um) still lost the +-30 mV steps. The second attempt
+   had 0.3 um detectors. Drawn, that cell decided every step of that sequence and of
    one through +-30 mV, +-0.5 V, +-1 mV and +-0.2 mV correctly at tt, ss_cold,
    ff_hot and ff_hot with VDDA at 1.08 V, with LNB or LPB reaching at least
    1.06 V at ff_hot. The evaluations bench counts latch splits and decided
@@ -674,19 +684,21 @@ The SR latch missed decisions at ff_hot without the keeper
    lowest peak of LNB or LPB was 0.92 V on seed 2; with 0.15/0.13 detectors
    it fell to 0.86 V and six decisions were lost, with 0.2/0.13 it was 1.05
    to 1.19 V, and with 0.2/0.2 1.19 to 1.25 V on all seven seeds with no
-   decision lost. The detectors are now 0.2/0.2: the longer gate makes DEC
-   rise later after the split. Detectors fed from LNB and LPB in place of LN
-   and LP drew 3.5 pJ a decision, because DEC then discharged through them
-   after the reset.
+   decision lost: the longer gate makes DEC rise later after the split. The
+   third attempt had 0.2/0.2 um detectors (entry above for its outcome).
+   Detectors fed from LNB and LPB in place of LN and LP drew 3.5 pJ a
+   decision, because DEC then discharged through them after the reset. With
+   the keeper, as built, the lowest peak was 1.28 to 1.30 V on seed 2.
 
 The noise bench read DEC high without the keeper
    comparator_noise freezes a copy of the comparator at the instant the latch
    fires and asks .noise for its preamp. Without the NMOS keeper its
    operating point put DEC high, which stopped the internal clock, so the tail
-   was off and the estimate read 5942 LSB. The bench now holds DEC of the
-   frozen copy low with a source, as it is until the latch splits, and reads
-   0.237 LSB at tt and 105 C with the drawing as built (``signoff sim``,
-   2026-12-27), against 0.24 LSB with the keeper.
+   was off and the estimate read 5942 LSB. Holding DEC of the frozen copy low
+   with a source, as it is until the latch splits, read 0.237 LSB at tt and
+   105 C on that drawing (``signoff sim``, 2026-12-27), against 0.24 LSB with
+   the keeper. The drawing as built has the keeper, and the bench sets DEC
+   low with a .nodeset as before.
 
 The power bench stopped again in CI
    In the CI run of bf62fbe the power bench (trapezoidal integration, 10 TOhm
@@ -703,10 +715,11 @@ The power bench stopped again in CI
    In a ``.ci/run`` of 622e87f on this machine the gear transient stopped at
    5.93 us on FN and ngspice exited 1 after the stop. pleta.bench read the
    exit status before the log, so the stop was taken for another failure and
-   the trap run never started. bench.run_deck now reports a stop in the log as the cause even
-   when ngspice exits non-zero, and the test-mode decks, one of which stopped
-   in the same run at ss_cold (sample 1, 0.52 us, on THB), run again with
-   trap after a stop as the power bench does.
+   the trap run never started. bench.run_deck now reports a stop in the log
+   as the cause even when ngspice exits non-zero, and the test-mode decks,
+   one of which stopped in the same run at ss_cold (sample 1, 0.52 us, on
+   THB), run again after a stop with trap and then with trap and 0.01 fF on
+   every node.
 
    On the drawing with 0.2/0.2 um detectors, in a ``.ci/run`` of 0361882 on
    this machine, gear and trap both stopped at the clock edge of 11.77 us on
@@ -715,18 +728,18 @@ The power bench stopped again in CI
    the clock 0.5 ns later stopped at 8.43 us on QPS; a 1 TOhm shunt at
    7.19 us on THB; gear with a 5 ns step limit ran through and read 1.442 uW
    of analog power (VDDA 1.134, VREF 0.308 uW) and 1.622 uW of logic power.
-   pleta.power now tries gear with a 5 ns step limit first, then gear and trap
-   at the deck's 20 ns step, then trap with 0.01 fF on every node. The VDDA
-   figure is not the converter's: a copy of the run that saved the
+   That VDDA figure is not the converter's: a copy of the run that saved the
    comparator's nodes shows that the decision at 10.52 us, with -0.15 mV at
    the comparator, stayed balanced for its whole CLKC pulse (LN and LP both at
    0.64 V, FN and FP at 0.21 V, DEC low), and drew 6.07 pC from VDDA against
    0.32 pC for the decision before it. The trap run, which stopped later,
    resolved that decision at once and drew 0.34 pC over the same half
    microsecond. Gear with steps of nanoseconds damps the latch's growth, so a
-   balanced latch can stay balanced; the excess is about 0.69 uW. It is
-   listed in signoff/pending as power_balanced_decision until a setting that
-   resolves the decision runs through.
+   balanced latch can stay balanced; the excess is about 0.69 uW. That
+   drawing was left out (first entry of this group), and pleta.power tries
+   gear at the deck's 20 ns step first, which ran through on the drawing as
+   built in the CI run of 187752c, then gear with a 5 ns step limit, trap, and
+   trap with 0.01 fF on every node.
 
 The trim deck stopped at tt in CI
    In the same run one trial of the trim deck at tt (code 31, -12.50 mV)

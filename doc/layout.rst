@@ -13,7 +13,7 @@ doc/pleta_comparator_layout.png from it with layout/picture.py.
 
 .. image:: pleta_comparator_layout.png
 
-The cell is 13.89 um wide and 45.22 um tall, of which the trim array under
+The cell is 14.19 um wide and 45.22 um tall, of which the trim array under
 the comparator takes the lower half. Almost every wired node of the
 comparator switches once a decision, and about 1.4 fJ comes with each
 femtofarad on them, so the drawing is kept compact: devices that share a node
@@ -39,7 +39,7 @@ bottom   NMOS   XMTAIL, turned upright on the axis, and a substrate tie
                 XMRSTLP with XMINVPP and XMRSTLN with XMINVNP, XMDETP and
                 XMDETN, a well tie at each end
 4        PMOS   XMLOADP and XMLOADN
-5        NMOS   XMDECN, SR latch NMOS, clock NAND with XMCKIN,
+5        NMOS   XMHOLDN, XMDECN, SR latch NMOS, clock NAND with XMCKIN,
                 XMCKBN with XMCLR, substrate tie
 6        PMOS   XMHOLDP, XMDECP, SR latch PMOS, XMCKIP, clock NAND PMOS,
                 XMCKBP, well tie

@@ -777,6 +777,7 @@ def draw_logic(d, devices, core, nets, single, chain):
     nand_n = chain("NAND_N")
     clear_n = chain("CLEAR_N")
     dec_n = single("XMDECN")
+    hold_n = single("XMHOLDN")
     nor_q_n.place(-middle - nor_q_n.width, nmos_y)
     nor_qb_n.place(middle, nmos_y)
     # The NAND chain is turned so that CLKI comes out next to the SR latch, close over the
@@ -785,7 +786,8 @@ def draw_logic(d, devices, core, nets, single, chain):
     clkc_pad = nand_n.box.right + 270
     clear_n.place(clkc_pad + 330, nmos_y)
     dec_n.place(nor_q_n.box.left - 1060, nmos_y)
-    nmos = [nor_q_n, nor_qb_n, nand_n, clear_n, dec_n]
+    hold_n.place(dec_n.box.left - 240 - hold_n.width, nmos_y)
+    nmos = [nor_q_n, nor_qb_n, nand_n, clear_n, dec_n, hold_n]
     nmos_top = nmos_y + max(part.height for part in nmos)
     levels = [nmos_top + CHANNEL_GAP + LOGIC_LEVEL * index for index in range(4)]
     dec_level, clkc_level, decb_level, clkib_level = levels
@@ -806,8 +808,8 @@ def draw_logic(d, devices, core, nets, single, chain):
     dec_p = single("XMDECP")
     dec_p.place(dec_n.gx(0) - gate_offset(dec_p), pmos_y)
     hold_p = single("XMHOLDP")
-    # keeper PMOS left of the DECB inverter, its gate falling to DECB on a strap
-    hold_p.place(dec_n.box.left - 240 - hold_p.width, pmos_y)
+    # keeper PMOS flush right with its NMOS: drains stacked, and the gates overlap near DECB
+    hold_p.place(hold_n.box.right - hold_p.width, pmos_y)
     pmos = [nor_q_p, nor_qb_p, nand_p, clock_p, clear_p, dec_p, hold_p]
     pmos_top = pmos_y + max(part.height for part in pmos)
 
@@ -827,8 +829,8 @@ def draw_logic(d, devices, core, nets, single, chain):
             column(bottom.top - 50, top.bottom + 50, bottom.center().x)
     column(clear_n.gate(0).top - 50, clear_p.gate(0).bottom + 50, clear_n.gx(0))
     column(dec_n.gate(0).top - 50, dec_p.gate(0).bottom + 50, dec_n.gx(0))
-    strap = hold_p.gate(0).right - 270
-    column(decb_level - POLY_PAD / 2, hold_p.gate(0).bottom + 50, strap, POLY_PAD)
+    strap = min(hold_n.gate(0).right, hold_p.gate(0).right) - 270
+    column(hold_n.gate(0).top - 50, hold_p.gate(0).bottom + 50, strap, POLY_PAD)
 
     # the inner strips of the NOR PMOS alone are under the Metal1 area rule
     for part, device in ((nor_q_p, "XMQP1"), (nor_qb_p, "XMQBP1")):
@@ -871,12 +873,12 @@ def draw_logic(d, devices, core, nets, single, chain):
     d.box(METAL1, min(decb_n, decb_p) - 80, n_top(dec_n), max(decb_n, decb_p) + 80, p_bottom(dec_p))
     d.via1(decb_n, decb_level)
 
-    # keeper: DECB on its strap, DEC down from the drain
+    # keeper: DECB on its strap, DEC from both drains
     d.contact(strap, decb_level)
     d.via1(strap, decb_level)
-    hold_dp = hold_p.sx(dec_net)
-    d.wire(METAL1, [(hold_dp, dec_level), (hold_dp, p_bottom(hold_p))])
-    d.via1(hold_dp, dec_level)
+    hold_dn, hold_dp = hold_n.sx(dec_net), hold_p.sx(dec_net)
+    d.wire(METAL1, [(hold_dn, n_top(hold_n)), (hold_dn, dec_level), (hold_dp, dec_level), (hold_dp, p_bottom(hold_p))])
+    d.via1(hold_dn, dec_level)
 
     # clock gating: CLKIB from the NAND, CLKI from the inverter straight up
     ib_n, ib_p = nand_n.sx(clkib_net), nand_p.sx(clkib_net)
@@ -936,7 +938,7 @@ def draw_logic(d, devices, core, nets, single, chain):
         d.stack(x, core["cross_high"])
         d.wire(METAL3, [(x, core["cross_high"]), (x, dec_level)])
         d.via2(x, dec_level)
-    dec_span = [-core["detect_dec"] - 100, core["detect_dec"] + 100, clear_dec, hold_dp, dec_x - 255]
+    dec_span = [-core["detect_dec"] - 100, core["detect_dec"] + 100, clear_dec, hold_dn, dec_x - 255]
     d.wire(METAL2, [(min(dec_span), dec_level), (max(dec_span), dec_level)])
     decb_span = [decb_n, strap, decb_x]
     d.wire(METAL2, [(min(decb_span), decb_level), (max(decb_span), decb_level)])
@@ -947,9 +949,8 @@ def draw_logic(d, devices, core, nets, single, chain):
             if net == vss:
                 x = part.placed(box).center().x
                 d.wire(METAL1, [(x, part.box.bottom + 100), (x, ground_rail)])
-    # the tie stands left of the keeper PMOS too, clear of the riser of DEC
     ground_tap = tie_part(d, "nmos", vss, "TIE_LOGIC")
-    left = min(part.box.left for part in nmos + [hold_p])
+    left = min(part.box.left for part in nmos)
     right = max(part.box.right for part in nmos)
     ground_tap.place(left - 400 - ground_tap.width, ground_rail - ground_tap.height / 2)
     d.wire(METAL1, [(-core["ground_x"], ground_rail), (right, ground_rail)])

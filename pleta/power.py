@@ -31,16 +31,14 @@ class Setting(NamedTuple):
 
 
 # Settings in the order tried: a transient that stops with a timestep too
-# small runs again with the next (bench.run_methods). In a .ci/run of 0361882
-# on the drawing without the decided latch's NMOS keeper, gear and trap with
-# the deck's 20 ns step stopped at the clock edge of 11.77 us on FN, gear with
-# 0.01 fF on every node at 9.27 us and trap with it at 19.69 us on THB, while
-# gear with a 5 ns step limit ran through (copies of that run's deck). Gear at
-# 20 ns had run through in the CI run of 187752c, before that change. In that
-# run one decision, at -0.15 mV, stayed balanced for its whole CLKC pulse and
-# drew 5.7 pC more than the others, which the trap run resolved at once, so
-# the figure can read high (doc/failures.rst).
-SETTINGS = (Setting(bench.GEAR, "5n"), Setting(bench.GEAR, "20n"), Setting(bench.TRAP, "20n"),
+# small runs again with the next (bench.run_methods). Gear at the deck's 20 ns
+# step ran through in the CI run of 187752c. On a drawing without the decided
+# latch's NMOS keeper (.ci/run of 0361882), gear and trap at 20 ns stopped at
+# the clock edge of 11.77 us on FN, gear with 0.01 fF on every node at 9.27 us
+# and trap with it at 19.69 us on THB, and gear with a 5 ns step limit ran
+# through, but held one decision at -0.15 mV balanced for its whole CLKC pulse
+# (doc/failures.rst), so it comes after gear at 20 ns.
+SETTINGS = (Setting(bench.GEAR, "20n"), Setting(bench.GEAR, "5n"), Setting(bench.TRAP, "20n"),
             Setting(bench.TRAP_CSHUNT, "20n"))
 
 

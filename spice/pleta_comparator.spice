@@ -92,7 +92,7 @@ XMRSTFP FP CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * Source-driven latch
 * T_OD = 2 V_TN C_L / I_T with the tail current. Drawn, it decides at 1 mV in
-* 8.3 ns at ss 0 C and 9.0 ns at ss 105 C, CLKC to Q.
+* 7.6 ns at ss 0 C and 8.4 ns at ss 105 C, CLKC to Q.
 * Latch NMOS at 0.25 um2 so that their offset over the preamp gain stays small
 XMLATN LN LP FN VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMLATP LP LN FP VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
@@ -104,18 +104,15 @@ XMRSTLP LP CLKI VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Decided latch
 * Each detector PMOS has its source on one latch output and its gate on the
 * other, so it conducts only once the outputs are split by more than |V_TP|.
-* A common-mode dip, however deep, leaves both off. They are weak so that
-* DEC, and with it the self-timed reset, lags the split long enough for the
-* SR latch to take the decision: at 0.8/0.13 a 30 mV decision at ff_hot, and
-* at 0.3/0.13 a 16 mV one on a mismatch sample there, reset the latch before
-* the SR latch had flipped. At 0.2/0.2 LNB or LPB reaches at least 1.19 V at
-* ff_hot on seven mismatch samples.
-XMDETN DEC LN LP VDDA sg13_lv_pmos w=0.2u l=0.2u ng=1
-XMDETP DEC LP LN VDDA sg13_lv_pmos w=0.2u l=0.2u ng=1
+* A common-mode dip, however deep, leaves both off.
+XMDETN DEC LN LP VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMDETP DEC LP LN VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMCLR DEC CLKCB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Weak PMOS keeper. DEC has no NMOS keeper: it is cleared while CLKC is low
-* and floats low for the few ns of an evaluation. The keeper is long so that
-* XMCLR wins at once when CLKC falls (0.3/0.13 cost 10 fJ of crowbar current).
+* Weak keepers, overpowered by a detector
+* The NMOS keeper at 0.15/2 halves the gate load on DECB and still lets a
+* detector through (0.15/1 does not). The PMOS keeper is long so that XMCLR
+* wins at once when CLKC falls, where 0.3/0.13 cost 10 fJ of crowbar current.
+XMHOLDN DEC DECB VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
 XMHOLDP DEC DECB VDDA VDDA sg13_lv_pmos w=0.15u l=1u ng=1
 * DECB inverter skewed low, at 0.4 rather than 0.6 to take load off DEC
 XMDECN DECB DEC VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1

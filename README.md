@@ -27,7 +27,7 @@ preamp outputs, so that the transfer needs no offset correction
 
 ## Results
 
-The comparator is drawn (layout/pleta_comparator.py, 13.89 x 45.22 um with its
+The comparator is drawn (layout/pleta_comparator.py, 14.19 x 45.22 um with its
 trim array) and every transistor bench of signoff/pleta.toml runs its
 extracted netlist (Magic, wiring capacitance only), with the other blocks from
 their schematics. The real-number model (model/, doc/model.rst) takes its
