@@ -185,7 +185,13 @@ Characteristics
 ---------------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``) in a clean
-clone of commit 187752c on 2026-12-26, unless the row names a recorded run. The
+clone of commit 1bb9297 on 2026-12-27, unless the row names a recorded run.
+In that run the power bench's transient ran past the 25 minute limit each
+deck then had; power and logic_power come from ``signoff sim`` of the power
+bench at tt on the next commit, which gives it 60 minutes (2026-12-27). The
+drawing is that of the CI run of 187752c, and every row both runs judged
+came out the same, apart from the energy rows, whose deck now bounds the
+step at 25 ps. The
 corners are tt (27 C, 1.2 V), ss_cold (slow devices and passives, 0 C,
 1.08 V) and ff_hot (fast, 105 C, 1.32 V), each with VREF at 1.0 V. The Source
 column says what was simulated. Extracted means the converter on transistors
@@ -222,9 +228,10 @@ Rows of the specification:
      - 8.60 ns at 0 C, 9.36 ns at 105 C
      - ss_cold
      - extracted
-   * - comparator_energy, per decision, trim at the middle code
+   * - comparator_energy, per decision at +1 mV, the same decision every
+       cycle, trim at the middle code
      - at most 150 fJ
-     - 148.1 fJ
+     - 150.4 fJ, unmet
      - tt
      - extracted
    * - offset_sigma, comparator
@@ -293,6 +300,13 @@ Rows of the specification:
      - fast Liberty (1.32 V, -40 C)
      - routed gates
 
+comparator_energy is not met: the comparator spends 150.4 fJ a decision at tt
+against 150 fJ. The figure of 148.1 fJ given before came from a 0.1 ns step
+limit in the energy deck, which passed over part of the supply current; the
+deck now bounds the step at 25 ps. Three recorded attempts at a lower energy
+lost decisions at ff_hot or moved the calibration rows (doc/failures.rst). A
+decision that changes Q costs more, because the SR latch and Q's load switch.
+
 Rows of our own:
 
 .. list-table::
@@ -347,14 +361,26 @@ Rows of our own:
      - 0
      - tt, ss_cold, ff_hot
      - extracted comparator
+   * - trim_monotonic_high_bits, the same over the carries into bits 7 and
+       6 alone
+     - 0
+     - 0
+     - tt
+     - extracted comparator
    * - comparator_energy_trim_ends, codes 0 and 255 at +-1 mV
      - at most 150 fJ
-     - 149.6 fJ
+     - 151.6 fJ, unmet
      - tt
      - extracted comparator
    * - comparator_energy_budget, at the middle code
      - at most 130 fJ
-     - 148.1 fJ, unmet
+     - 150.4 fJ, unmet
+     - tt
+     - extracted
+   * - comparator_energy_step, change of the energy when the step limit is
+       halved from 25 to 12.5 ps
+     - at most 0.2 fJ
+     - 0.061 fJ
      - tt
      - extracted
    * - dc_levels_mismatch, eight DC levels with mismatch drawn
@@ -431,8 +457,7 @@ Rows of our own:
 
 The drawn comparator alone (signoff/pleta_comparator.toml, same run) passes
 the kit's DRC deck and LVS (88 devices, 16 ports) and decides at 1 mV in
-5.34 ns at tt, 8.57 ns at ss_cold and 4.48 ns at ff_hot. Its energy at the middle trim code is 121.6 fJ at ss_cold and 265.9 fJ at ff_hot,
-against 148.1 fJ at tt where the row is judged. At ff_hot the comparator's
+5.34 ns at tt, 8.57 ns at ss_cold and 4.48 ns at ff_hot. At ff_hot the comparator's
 gates draw 34 pA from a held top plate (sampling bench), which is part of the
 droop above.
 
@@ -497,8 +522,15 @@ registers, trim code and clock gate (60 flip-flops against 32).
 Not yet met
 -----------
 
-Two rows of our own are missed, and each is listed in signoff/pending with
-its best figure after three recorded attempts (doc/failures.rst):
+One row of the specification and four rows of our own are missed, and each
+is listed in signoff/pending with its best figure after three recorded
+attempts (doc/failures.rst):
+
+- comparator_energy: 150.4 fJ a decision at tt against 150 fJ, with the decided
+  latch's NMOS keeper. Without the keeper the comparator spent 125 to 128 fJ,
+  but lost decisions at ff_hot or moved the calibration rows. Our own
+  comparator_energy_budget (130 fJ) and comparator_energy_trim_ends (151.6 fJ
+  at the end codes, against 150 fJ) miss for the same reason.
 
 - top_plate_droop_low_supply: with VDDA at 1.08 V at the fast corner and
   105 C, a held top plate droops by 0.365 LSB over a conversion against 0.25

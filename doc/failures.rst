@@ -739,7 +739,10 @@ The power bench stopped again in CI
    drawing was left out (first entry of this group), and pleta.power tries
    gear at the deck's 20 ns step first, which ran through on the drawing as
    built in the CI run of 187752c, then gear with a 5 ns step limit, trap, and
-   trap with 0.01 fF on every node.
+   trap with 0.01 fF on every node. In the ``.ci/run`` of 1bb9297 on this
+   machine that gear transient ran past the 25 minute limit of every deck
+   (16.5 minutes in the CI run of 187752c), so power gave no value; the power
+   bench's transients now have 60 minutes each.
 
 The trim deck stopped at tt in CI
    In the same run one trial of the trim deck at tt (code 31, -12.50 mV)
@@ -775,4 +778,6 @@ CI past its 120 minutes
    searches over the carries into bits 7 and 6 alone at tt (nine searches),
    and the DAC fault on dac_transfer, the sampling bench's code steps at
    0 V, which reads 4.77 LSB with the fault at tt (``signoff sim`` of a
-   patched copy, 2026-12-27) against 0.25 LSB.
+   patched copy, 2026-12-27) against 0.25 LSB. The trip-point decks end their
+   transient 5 ns after Q is read. The ``.ci/run`` of 1bb9297 on this machine
+   took 105.1 minutes: 95 for the benches and 8.7 for the faults.

@@ -127,7 +127,7 @@ TRAP_CSHUNT = "method=trap cshunt=1e-17"
 METHODS = (GEAR, TRAP, TRAP_CSHUNT)
 
 
-def run_methods(rundir, write_deck, methods=METHODS):
+def run_methods(rundir, write_deck, methods=METHODS, timeout=DECK_TIMEOUT):
     """Run a deck with each integration setting in turn until one runs through.
 
     write_deck(method, attempt) writes the deck for that setting and returns
@@ -137,7 +137,7 @@ def run_methods(rundir, write_deck, methods=METHODS):
     for attempt, method in enumerate(methods):
         deck = write_deck(method, attempt)
         try:
-            return run_deck(rundir, deck), attempt + 1
+            return run_deck(rundir, deck, timeout=timeout), attempt + 1
         except AnalysisStopped as error:
             if attempt == len(methods) - 1:
                 raise

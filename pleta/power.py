@@ -40,6 +40,9 @@ class Setting(NamedTuple):
 # (doc/failures.rst), so it comes after gear at 20 ns.
 SETTINGS = (Setting(bench.GEAR, "20n"), Setting(bench.GEAR, "5n"), Setting(bench.TRAP, "20n"),
             Setting(bench.TRAP_CSHUNT, "20n"))
+# One transient took 16.5 minutes in the CI run of 187752c and ran past the
+# decks' 25 minute limit on a slower machine (.ci/run of 1bb9297).
+TIMEOUT = 3600
 
 
 def average_power(time, charge, volts, start, stop):
@@ -121,7 +124,7 @@ def measure():
                 "METHOD": method.options, "MAX_STEP": method.max_step}))
         return deck
 
-    _, transients = bench.run_methods(rundir, write_deck, SETTINGS)
+    _, transients = bench.run_methods(rundir, write_deck, SETTINGS, timeout=TIMEOUT)
     figures = measure_file(os.path.join(rundir, "power.dat"), bench.corner_value("vdd"), bench.corner_value("vref"))
     figures["transients"] = transients
     return figures

@@ -34,11 +34,19 @@ their schematics. The real-number model (model/, doc/model.rst) takes its
 comparator offset, comparator noise, trim step and capacitor weights from
 block simulations of that converter at the same corner and sample. All
 figures below come from one run of `.ci/run`, which runs `make test`, in a
-clean clone of commit 187752c on 2026-12-26 with CI's settings (an empty
-HOME and CI=true). It took 90 minutes 45 seconds on 8 cores and exited 0.
-signoff/pleta.toml ended SIGNOFF OPEN, 41 of 44 spec items passed and the
-three failures on the pending list, with all four planted faults caught, and
-signoff/pleta_comparator.toml ended SIGNOFF PASS. In the Source column,
+clean clone of commit 1bb9297 on 2026-12-27 with CI's settings (an empty HOME,
+CI=true and a read-only copy of ../shared beside it), on 8 cores, except
+power and logic_power. That run took 105 minutes 8 seconds and exited 2: the power bench's
+transient ran past the 25 minute limit that every deck then had, so power and
+logic_power gave no value, and signoff/pleta.toml ended SIGNOFF FAIL on that
+row, with 40 of 46 spec items passed, the other five failures on the pending
+list and all four planted faults caught; signoff/pleta_comparator.toml ended
+SIGNOFF PASS. The next commit gives the power bench 60 minutes a transient,
+and power and logic_power come from `signoff sim signoff/pleta.toml power
+--corner tt` on it (2026-12-27). `.ci/run` was not run again on that commit.
+The drawing is that of the CI run of 187752c again, and every figure that both
+runs judged came out the same, apart from the energy rows, whose deck now
+bounds the step at 25 ps. In the Source column,
 "extracted" means the drawn comparator, alone or inside the converter with the
 other blocks from their schematics. signoff's values.csv labels the
 transistor rows "schematic" in its netlist column, but each run's cells.spice
@@ -55,7 +63,7 @@ calibration's.
 | power: VDDA and VREF at 100 kS/s | at most 4 uW | 0.782 uW (VDDA 0.474, VREF 0.308) | tt | extracted, logic as gates |
 | logic_power (stretch, no limit) | | 1.61 uW | tt | the flow's gates on transistors |
 | decision_time at 1 mV | at most 100 ns | 8.60 ns (0 C), 9.36 ns (105 C) | ss_cold | extracted |
-| comparator_energy | at most 150 fJ | 148.1 fJ | tt | extracted |
+| comparator_energy, per decision at +1 mV, the same decision every cycle, trim at the middle code | at most 150 fJ | 150.4 fJ, unmet | tt | extracted |
 | offset_sigma | at most 6 mV | 3.13 mV | tt, 30 samples | extracted |
 | comparator_noise (stretch), an estimate from .noise | at most 0.35 LSB | 0.24 LSB | tt at 105 C | extracted |
 | model_match: model codes against the transistors, eight DC inputs | at most 1 LSB | 0 LSB | tt | model and extracted |
@@ -80,8 +88,10 @@ calibration and its trim array come first:
 | trim_step: largest step across the carry into every bit | at most 0.2 mV | 0.186 mV | ff_hot | extracted comparator |
 | trim_step_mean | at most 0.2 mV | 0.171 mV | ff_hot | extracted comparator |
 | trim_monotonic: backward steps across the carries | 0 | 0 | tt, ss_cold, ff_hot | extracted comparator |
-| comparator_energy_trim_ends: codes 0 and 255, +-1 mV about the trip | at most 150 fJ | 149.6 fJ | tt | extracted comparator |
-| comparator_energy_budget at the middle code | at most 130 fJ | 148.1 fJ, unmet | tt | extracted |
+| trim_monotonic_high_bits: the same over the carries into bits 7 and 6 alone | 0 | 0 | tt | extracted comparator |
+| comparator_energy_trim_ends: codes 0 and 255, +-1 mV about the trip | at most 150 fJ | 151.6 fJ, unmet | tt | extracted comparator |
+| comparator_energy_budget at the middle code | at most 130 fJ | 150.4 fJ, unmet | tt | extracted |
+| comparator_energy_step: change of the energy when the step limit is halved from 25 to 12.5 ps | at most 0.2 fJ | 0.061 fJ | tt | extracted |
 | dc_levels_mismatch | at most 2 LSB | 0 LSB | tt, 3 samples | extracted |
 | dc_levels_low_supply | at most 2 LSB | 0 LSB | ff_hot at 1.08 V | extracted |
 | dc_ends_low_supply (0 V, +-0.96 V, +-0.99 V) | at most 2 LSB | 1 LSB | ff_hot at 1.08 V | extracted |
@@ -98,6 +108,19 @@ calibration and its trim array come first:
 | flow_gating_setup/hold_slow/fast (CLKC gating check, 5 % derate) | at least 0 ns | 415.6, 0.617 (slow); 416.1, 0.210 ns (fast) | both Liberty corners | routed gates |
 | comparator_delay_extracted (signoff/pleta_comparator.toml) | at most 100 ns | 5.34 (tt), 8.57 (ss_cold), 4.48 ns (ff_hot) | tt, ss_cold, ff_hot | extracted |
 
+comparator_energy is not met. The comparator spends 150.4 fJ a decision at tt,
+0.3 % over its 150 fJ. The 148.1 fJ given before came from a 0.1 ns step
+limit, which passed over part of the clock buffers' and the latch's supply
+current; the energy decks now bound the step at 25 ps, and
+comparator_energy_step checks that halving it moves the figure by less than
+0.2 fJ. Three recorded attempts without the decided latch's NMOS keeper
+brought the energy to 125 to 128 fJ, but two lost decisions at ff_hot and the
+third moved two calibration rows (cal_converter from 1 to 2 steps,
+model_trim_match from 2 to 3), so the drawing keeps the keeper and the row is
+listed in signoff/pending with the two energy rows of our own
+(doc/failures.rst). A decision that changes Q costs more than the row's, in
+which Q keeps its state, because the SR latch and Q's load switch.
+
 trim_step is judged at ff_hot, where the mean step is largest. The same trim
 deck on the extracted comparator at ss_cold, in the same run, run for trim_range and trim_monotonic, finds its largest
 single steps there: the carries into bits 5 to 7 step 0.23 to 0.25 mV against
@@ -109,12 +132,12 @@ The drawn comparator alone (signoff/pleta_comparator.toml) has no DRC error in
 the kit's deck, matches its schematic in LVS (88 devices, 16 ports) and covers
 641.4 um2. Our own check of LU.b and the wide-metal spacing (`make
 kit-rules`) finds no violation in it. The five planted faults (tests/faults/)
-are caught: the decided latch cleared on the wrong clock phase makes
-comparator_energy fail (15.7 pJ), the DAC generator that leaves one unit out
-of every bit drops the model's SNDR to 48.2 to 48.4 dB on the five samples, a
-SAR mask that keeps a rejected trial bit makes logic_bench fail (2322 failed
-checks), two trim lines swapped inside the comparator make trim_monotonic fail
-(two backward steps at every corner), and a wrong drain on the input quad
+are caught, each on a short row: the decided latch cleared on the wrong clock
+phase makes comparator_single_evaluation_max fail (1000 evaluations a pulse at tt, ss_cold and ff_hot), the DAC generator
+that leaves one unit out of every bit makes dac_transfer fail (4.74 to 4.77 LSB at the three corners), a SAR
+mask that keeps a rejected trial bit makes logic_bench fail (2322 failed
+checks), two trim lines swapped inside the comparator make
+trim_monotonic_high_bits fail (two backward steps at tt), and a wrong drain on the input quad
 makes LVS fail. The
 unmet rows and open items, with their best figures and reasons, are listed in
 [signoff/pending](signoff/pending), which `make test` prints at the end. The
@@ -179,43 +202,49 @@ too long for CI have their own targets (`make record-crossings`,
 
 ## Run times
 
-The whole of `make test` took 90 minutes 45 seconds on 8 cores in the run above, against
-the 30 minute aim, which it misses by a factor of about three (listed in
-signoff/pending as ci_run_time): the Python environment, pytest, the layout
-and our kit-rule check took about a minute, signoff/pleta.toml 51 minutes for
-its benches and 38 minutes for its four planted faults, and
-signoff/pleta_comparator.toml under a minute. Two parts set the time. The
-calibration bench at tt runs the search, the offset deck, the eight levels and
-the model's block simulations one after the other, 27 minutes a sample, and
-its runs start only once the runs of the locked rows have all started. The
-planted trim-line fault reruns the 17-minute trim deck at all three corners,
-two at a time, so the faults take 38 minutes after the benches; a short
-monotonicity bench for that fault is not built yet. signoff runs the runs in
-parallel, so each figure below is the wall time of one run on one thread
-while the other cores were busy, from its folder's files. Longest first:
+The whole of `make test` took 105 minutes 8 seconds on 8 cores in the run of 1bb9297
+above, against the 30 minute aim and CI's limit of 120 minutes (listed in
+signoff/pending as ci_run_time). This machine runs each bench about 1.5 to
+3 times as long as the one of the CI run of 187752c, which took 90.8 minutes
+in all. The Python environment, pytest, the layout and our kit-rule check
+took about a minute, signoff/pleta.toml 95 minutes for its benches and
+8.7 minutes for its four planted faults, and signoff/pleta_comparator.toml
+under a minute. In the run, the dc_levels runs of our own rows started last
+and ended 4 to 7 minutes after every other bench; the next commit puts those rows
+and the energy at the trim's end codes ahead of the short ones, an order that
+was not timed. The faults run after every bench and are judged on short
+rows: the trim-line fault on nine trim searches at tt
+(trim_monotonic_high_bits) rather than the whole trim deck at three corners,
+the DAC fault on the sampling bench's code steps rather than five samples of
+sndr. The trip-point decks end their transient 5 ns after Q is read. signoff
+runs the runs in parallel, eight at a time, so each figure below is the wall
+time of one run on one thread while the other cores were busy, from its
+folder's files; in the run's last 20 minutes a ninth simulation, of the power
+bench, shared the cores. Longest first:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| calibration at tt (search, offset, eight levels, the model's block simulations and calibration) | 3 | 27.0 to 27.4 minutes |
-| power (one conversion after the first, logic as gates, gear integration) | 1 | 17.1 minutes |
-| comparator_trim (27 bisections of the trip point) | 3 | 16.7 to 17.0 minutes |
-| cal_converter (the whole converter calibrates from CAL, then the search on the comparator) | 1 | 16.1 minutes |
-| model_match (a converter transient and the block simulations) | 1 | 10.5 minutes |
-| calibration at ss_cold and ff_hot (search and offset) | 6 | 7.3 to 8.1 minutes |
-| comparator_trim_energy | 1 | 7.3 minutes |
-| dc_levels (nine conversions, 92 us) | 7 | 5.2 to 5.9 minutes |
-| comparator_memory | 1 | 4.8 minutes |
-| model_sndr (block simulations and 4096 conversions of the model) | 5 | 4.0 to 4.3 minutes |
-| logic_flow (synthesis to routing, then timing at two corners) | 1 | 4.1 minutes |
-| dc_ends (five conversions) | 1 | 3.0 minutes |
-| testmode_change (42 us) | 1 | 2.6 minutes |
-| comparator_offset (one sample) | 30 | 1.9 to 2.3 minutes |
-| comparator_energy | 3 | 2.2 minutes |
-| testmode (both decks, one sample) | 9 | 1.8 to 2.0 minutes |
-| logic_smoke | 3 | 1.4 to 1.5 minutes |
-| sampling (43 us), comparator_noise, comparator_delay | 4, 1, 2 | 0.4 to 0.5 minutes |
+| calibration at tt (search, offset, eight levels, the model's block simulations and calibration) | 3 | 44.3 to 45.0 minutes |
+| cal_converter (the whole converter calibrates from CAL, then the search on the comparator) | 1 | 31.9 minutes |
+| power (one conversion after the first, logic as gates, gear integration) | 1 | over 25 minutes (ended at the deck limit); 29 minutes in `signoff sim` on the next commit |
+| comparator_trim (27 bisections of the trip point) | 3 | 23.6 to 24.9 minutes |
+| comparator_trim_energy (twenty search transients, four energy transients at 25 ps) | 1 | 19.1 minutes |
+| model_match (a converter transient and the block simulations) | 1 | 17.7 minutes |
+| dc_levels (nine conversions, 92 us) | 7 | 12.4 to 17.1 minutes |
+| comparator_energy (two transients, at 25 and 12.5 ps) | 1 | 16.2 minutes |
+| calibration at ss_cold and ff_hot (search and offset) | 6 | 10.7 to 12.0 minutes |
+| comparator_trim_high_bits (nine bisections) | 1 | 10.1 minutes |
+| logic_flow (synthesis to routing, then timing at two corners) | 1 | 7.0 minutes |
+| dc_ends (five conversions) | 1 | 6.8 minutes |
+| testmode (both decks, one sample) | 9 | 5.5 to 6.7 minutes |
+| comparator_memory | 1 | 6.6 minutes |
+| model_sndr (block simulations and 4096 conversions of the model) | 5 | 5.7 to 5.9 minutes |
+| testmode_change (42 us) | 1 | 5.4 minutes |
+| comparator_evaluations | 3 | 3.7 to 4.2 minutes |
+| comparator_offset (one sample) | 30 | 2.4 to 3.3 minutes |
+| logic_smoke | 3 | 2.4 to 3.3 minutes |
+| sampling (43 us), comparator_noise, comparator_delay | 4, 1, 2 | 0.8 to 1.2 minutes |
 | logic_bench, logic_reset | 1 each | a few seconds |
 
-The runs of calibration at tt, power, comparator_trim, cal_converter,
-model_match, calibration at the other corners, comparator_trim_energy and
-dc_levels exceed the plan's 5 minutes a run on one thread.
+Every run from calibration at tt down to testmode_change exceeds the plan's
+5 minutes a run on one thread.
