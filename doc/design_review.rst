@@ -313,9 +313,9 @@ findings, with what was done:
        dc_levels_calibrated preloads the code found on the comparator. At tt
        the same run converts the levels and calibrates the model, so the
        search runs once a sample.
-     - not covered: the CI run of 187752c took 90.8 minutes (the run times
-       in the README), so the 30 minute aim is missed and stands in
-       signoff/pending as ci_run_time
+     - not covered: the .ci/run of 1bb9297 took 105.1 minutes on this
+       machine (the run times in the README), so the 30 minute aim is
+       missed and stands in signoff/pending as ci_run_time
    * - 16
      - Gating DOUT and the calibration registers still leaves about 26 sinks
        clocked every cycle, so the logic power stays near 1.3 uW, not the

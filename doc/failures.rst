@@ -649,8 +649,9 @@ Comparator energy over its row once the step converged
    at tt, 0.044 fJ from the figure at 12.5 ps, and every decision taken; in
    its ``.ci/run`` (0361882, on this machine) model_trim_match read 3 steps
    on sample 3 against 2 before and cal_converter 2 steps (159 against 157)
-   against its limit of 1, and the calibration search of sample 1 at tt and
-   one offset run stopped with a timestep too small on THB. A change that
+   against its limit of 1, and the calibration search of sample 1 at tt, the
+   offset run of sample 16, the test-mode decks of sample 3 at tt (gear and
+   trap) and the power bench stopped with a timestep too small, on THB or FN. A change that
    worsens model_trim_match is left out, so all three attempts are, and the
    drawing as built keeps the NMOS keeper and the 0.8 um detectors:
    comparator_energy stays unmet and is listed in signoff/pending with its

@@ -217,34 +217,34 @@ rows: the trim-line fault on nine trim searches at tt
 (trim_monotonic_high_bits) rather than the whole trim deck at three corners,
 the DAC fault on the sampling bench's code steps rather than five samples of
 sndr. The trip-point decks end their transient 5 ns after Q is read. signoff
-runs the runs in parallel, eight at a time, so each figure below is the wall
+runs the runs in parallel, eight at a time (720 CPU-minutes in all), so each figure below is the wall
 time of one run on one thread while the other cores were busy, from its
 folder's files; in the run's last 20 minutes a ninth simulation, of the power
 bench, shared the cores. Longest first:
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| calibration at tt (search, offset, eight levels, the model's block simulations and calibration) | 3 | 44.3 to 45.0 minutes |
-| cal_converter (the whole converter calibrates from CAL, then the search on the comparator) | 1 | 31.9 minutes |
-| power (one conversion after the first, logic as gates, gear integration) | 1 | over 25 minutes (ended at the deck limit); 29 minutes in `signoff sim` on the next commit |
-| comparator_trim (27 bisections of the trip point) | 3 | 23.6 to 24.9 minutes |
-| comparator_trim_energy (twenty search transients, four energy transients at 25 ps) | 1 | 19.1 minutes |
-| model_match (a converter transient and the block simulations) | 1 | 17.7 minutes |
-| dc_levels (nine conversions, 92 us) | 7 | 12.4 to 17.1 minutes |
-| comparator_energy (two transients, at 25 and 12.5 ps) | 1 | 16.2 minutes |
-| calibration at ss_cold and ff_hot (search and offset) | 6 | 10.7 to 12.0 minutes |
-| comparator_trim_high_bits (nine bisections) | 1 | 10.1 minutes |
-| logic_flow (synthesis to routing, then timing at two corners) | 1 | 7.0 minutes |
-| dc_ends (five conversions) | 1 | 6.8 minutes |
-| testmode (both decks, one sample) | 9 | 5.5 to 6.7 minutes |
-| comparator_memory | 1 | 6.6 minutes |
-| model_sndr (block simulations and 4096 conversions of the model) | 5 | 5.7 to 5.9 minutes |
-| testmode_change (42 us) | 1 | 5.4 minutes |
-| comparator_evaluations | 3 | 3.7 to 4.2 minutes |
-| comparator_offset (one sample) | 30 | 2.4 to 3.3 minutes |
-| logic_smoke | 3 | 2.4 to 3.3 minutes |
-| sampling (43 us), comparator_noise, comparator_delay | 4, 1, 2 | 0.8 to 1.2 minutes |
-| logic_bench, logic_reset | 1 each | a few seconds |
+| Bench | Runs | Time a run | CPU-minutes |
+|---|---|---|---|
+| calibration at tt (search, offset, eight levels, the model's block simulations and calibration) | 3 | 44.3 to 45.0 minutes | 134 |
+| cal_converter (the whole converter calibrates from CAL, then the search on the comparator) | 1 | 31.9 minutes | 32 |
+| power (one conversion after the first, logic as gates, gear integration) | 1 | over 25 minutes (ended at the deck limit); 29 minutes in `signoff sim` on the next commit | 25 |
+| comparator_trim (27 bisections of the trip point) | 3 | 23.6 to 24.9 minutes | 73 |
+| comparator_trim_energy (twenty search transients, four energy transients at 25 ps) | 1 | 19.1 minutes | 19 |
+| model_match (a converter transient and the block simulations) | 1 | 17.7 minutes | 18 |
+| dc_levels (nine conversions, 92 us) | 7 | 12.4 to 17.1 minutes | 103 |
+| comparator_energy (two transients, at 25 and 12.5 ps) | 1 | 16.2 minutes | 16 |
+| calibration at ss_cold and ff_hot (search and offset) | 6 | 10.7 to 12.0 minutes | 70 |
+| comparator_trim_high_bits (nine bisections) | 1 | 10.1 minutes | 10 |
+| logic_flow (synthesis to routing, then timing at two corners) | 1 | 7.0 minutes | 7 |
+| dc_ends (five conversions) | 1 | 6.8 minutes | 7 |
+| testmode (both decks, one sample) | 9 | 5.5 to 6.7 minutes | 54 |
+| comparator_memory | 1 | 6.6 minutes | 7 |
+| model_sndr (block simulations and 4096 conversions of the model) | 5 | 5.7 to 5.9 minutes | 29 |
+| testmode_change (42 us) | 1 | 5.4 minutes | 5 |
+| comparator_evaluations | 3 | 3.7 to 4.2 minutes | 12 |
+| comparator_offset (one sample) | 30 | 2.4 to 3.3 minutes | 85 |
+| logic_smoke | 3 | 2.4 to 3.3 minutes | 9 |
+| sampling (43 us), comparator_noise, comparator_delay | 4, 1, 2 | 0.8 to 1.2 minutes | 7 |
+| logic_bench, logic_reset | 1 each | a few seconds | 0 |
 
 Every run from calibration at tt down to testmode_change exceeds the plan's
 5 minutes a run on one thread.
